@@ -1,0 +1,122 @@
+namespace eval gilds::design {
+    namespace export read check
+
+    # the fields that each entry of the dict must give
+    variable fields {
+        targets {fout_ghz swing_v node_ff stage_ma}
+        pair    {w l nf}
+        load    {w l nf}
+        dummy   {w l nf}
+        tail    {w l nf}
+        inject  {w l nf}
+        bias    {w l nf}
+        fixed   {w l nf}
+        tune    {w l nf}
+        degen   {l}
+        replica {w l nf}
+        mirror  {w l nf}
+        pdiode  {w l nf}
+        psource {w l nf}
+        gbias   {w l nf}
+        rgate   {l}
+        ctail   {w l}
+        crf2    {w l}
+        crf4    {w l}
+        cload   {w l}
+    }
+
+    # kit limits that a size must respect
+    variable minimum {mos_l 0.15 mos_w 0.42 cap_side 2.0 cap_side_max 30.0 res_l 0.5}
+}
+
+# read a design file in a safe interpreter and return its checked dict
+proc gilds::design::read {path} {
+    if {![file readable $path]} {
+        error "design file $path can't be read"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set sandbox [interp create -safe]
+    try {
+        if {[catch {$sandbox eval $text} message]} {
+            error "design file $path: $message"
+        }
+        if {![$sandbox eval {info exists design}]} {
+            error "design file $path sets no variable design"
+        }
+        set design [$sandbox eval {set design}]
+    } finally {
+        interp delete $sandbox
+    }
+    check $design $path
+    return $design
+}
+
+proc gilds::design::check {design {where design}} {
+    variable fields
+    variable minimum
+
+    if {[catch {dict size $design}]} {
+        error "$where: the design is not a dict"
+    }
+    dict for {entry names} $fields {
+        if {![dict exists $design $entry]} {
+            error "$where: missing key $entry"
+        }
+        set value [dict get $design $entry]
+        if {[catch {dict size $value}]} {
+            error "$where: $entry is not a dict of [join $names {, }]"
+        }
+        foreach name $names {
+            if {![dict exists $value $name]} {
+                error "$where: missing key $entry.$name"
+            }
+            set number [dict get $value $name]
+            if {![string is double -strict $number] || $number <= 0} {
+                error "$where: $entry.$name = \"$number\" is not a positive number"
+            }
+        }
+        foreach name [dict keys $value] {
+            if {$name ni $names} {
+                error "$where: unknown key $entry.$name"
+            }
+        }
+    }
+    foreach entry [dict keys $design] {
+        if {![dict exists $fields $entry]} {
+            error "$where: unknown key $entry"
+        }
+    }
+
+    # device limits of the kit
+    dict for {entry names} $fields {
+        set value [dict get $design $entry]
+        if {$entry eq "targets"} {
+            continue
+        }
+        if {"nf" in $names} {
+            set nf [dict get $value nf]
+            if {![string is integer -strict $nf]} {
+                error "$where: $entry.nf = \"$nf\" is not a whole number"
+            }
+            if {[dict get $value l] < [dict get $minimum mos_l]} {
+                error "$where: $entry.l = [dict get $value l] is below the kit's [dict get $minimum mos_l] um"
+            }
+            if {[dict get $value w] / $nf < [dict get $minimum mos_w]} {
+                error "$where: $entry.w = [dict get $value w] gives fingers below [dict get $minimum mos_w] um"
+            }
+        } elseif {"w" in $names} {
+            foreach name {w l} {
+                set side [dict get $value $name]
+                if {$side < [dict get $minimum cap_side] || $side > [dict get $minimum cap_side_max]} {
+                    error "$where: $entry.$name = $side is outside the MIM range [dict get $minimum cap_side] to [dict get $minimum cap_side_max] um"
+                }
+            }
+        } elseif {[dict get $value l] < [dict get $minimum res_l]} {
+            error "$where: $entry.l = [dict get $value l] is below [dict get $minimum res_l] um"
+        }
+    }
+    return $design
+}

@@ -1,0 +1,9 @@
+package provide gilds 0.1
+
+namespace eval gilds {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+foreach part {design netlist bench} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
