@@ -21,23 +21,40 @@ proc gilds::netlist::number {value} {
     return $text
 }
 
-# one kit transistor, with the source and drain areas of a folded layout
+# one kit transistor as one instance a finger, the way Magic extracts it, so
+# that every finger takes the model bin of its own width; the diffusion strips
+# at both ends are whole and the inner ones are shared between two fingers
 proc gilds::netlist::mos {name model drain gate source body size} {
-    set w [dict get $size w]
-    set l [dict get $size l]
     set nf [dict get $size nf]
-    set finger [expr {double($w) / $nf}]
-    set inner [expr {($nf + 1) / 2}]
-    set outer [expr {($nf + 2) / 2}]
-    set ad [expr {$inner * $finger * 0.29}]
-    set as [expr {$outer * $finger * 0.29}]
-    set pd [expr {2 * $inner * ($finger + 0.29)}]
-    set ps [expr {2 * $outer * ($finger + 0.29)}]
-    set values {}
-    foreach {key value} [list l $l w $w nf $nf ad $ad as $as pd $pd ps $ps] {
-        lappend values $key=[number $value]
+    set w [expr {double([dict get $size w]) / $nf}]
+    set l [dict get $size l]
+    set lines {}
+    for {set k 1} {$k <= $nf} {incr k} {
+        set left [strip [expr {$k - 1}] $nf $w]
+        set right [strip $k $nf $w]
+        if {$k % 2} {
+            lassign $left as ps
+            lassign $right ad pd
+        } else {
+            lassign $left ad pd
+            lassign $right as ps
+        }
+        set values {}
+        foreach {key value} [list l $l w $w ad $ad as $as pd $pd ps $ps] {
+            lappend values $key=[number $value]
+        }
+        set suffix [expr {$nf > 1 ? "_$k" : ""}]
+        lappend lines "x$name$suffix $drain $gate $source $body $model [join $values]"
     }
-    return "x$name $drain $gate $source $body $model [join $values]"
+    return [join $lines \n]
+}
+
+# area and perimeter of diffusion strip j of a row of nf fingers
+proc gilds::netlist::strip {j nf w} {
+    if {$j == 0 || $j == $nf} {
+        return [list [expr {0.29 * $w}] [expr {2 * ($w + 0.29)}]]
+    }
+    return [list [expr {0.145 * $w}] [expr {$w + 0.29}]]
 }
 
 proc gilds::netlist::cap {name top bottom size} {

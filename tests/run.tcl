@@ -1,0 +1,104 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set passed 0
+set failed 0
+set missed {}
+
+# listed misses: a failing case that stays in and does not fail the run
+set misses {}
+if {[file exists tests/misses]} {
+    set channel [open tests/misses]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^([\w-]+)\s+(.+)$} $line -> name reason]} {
+            dict set misses $name $reason
+        }
+    }
+    close $channel
+}
+
+proc step {name script} {
+    global passed failed
+    puts "== $name"
+    flush stdout
+    if {[catch {uplevel 1 $script} message]} {
+        puts "== $name failed: $message"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+
+# one tcltest file in its own interpreter; its cases count one by one
+proc suite {file} {
+    global passed failed misses missed
+    puts "== $file"
+    flush stdout
+    set status [catch {exec tclsh $file 2>@1} output]
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
+        puts "== $file printed no tally"
+        incr failed
+        return
+    }
+    if {$skipped > 0} {
+        puts "== $file skipped $skipped cases, which counts as failed"
+        incr failed $skipped
+    }
+    incr passed $good
+    foreach {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        if {[dict exists $misses $name]} {
+            lappend missed "$name: [dict get $misses $name]"
+        } else {
+            incr failed
+        }
+    }
+}
+
+proc run {args} {
+    set status [catch {exec {*}$args >@stdout 2>@stderr} message]
+    if {$status} {
+        error $message
+    }
+}
+
+foreach file {tests/design.test tests/netlist.test tests/bench.test} {
+    suite $file
+}
+
+step build {
+    run make all
+}
+
+step signoff {
+    set channel [open "|signoff run signoff/pmilfd4.toml -j 2 2>@1"]
+    set last ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[string trim $line] ne ""} {
+            set last [string trim $line]
+        }
+    }
+    catch {close $channel}
+    if {$last ni {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
+        error "the last line is \"$last\""
+    }
+}
+
+puts "== pending"
+if {[file exists signoff/pending]} {
+    set channel [open signoff/pending]
+    puts [read $channel]
+    close $channel
+}
+
+step extract {
+    run signoff extract signoff/pmilfd4.toml pmilfd4_core
+}
+suite tests/startup.test
+
+foreach line $missed {
+    puts "listed miss: $line"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
