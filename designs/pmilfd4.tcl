@@ -13,7 +13,7 @@ set design {
     inject  {w 16.0 l 0.5 nf 8}
     bias    {w 4.0 l 0.5 nf 2}
 
-    fixed   {w 4.0 l 0.5 nf 2}
+    fixed   {w 4.0 l 0.6 nf 2}
     tune    {w 4.0 l 0.5 nf 2}
     degen   {l 10.0}
     replica {w 1.0 l 0.15 nf 1}

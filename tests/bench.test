@@ -51,9 +51,9 @@ test bench-dead-top "a dead point at the top of the span voids the sweep" -body 
 } -result {99 0 99 1}
 
 test bench-dead-bottom "a dead point at the bottom of the span voids the sweep" -body {
-    lassign [run_bench $deck [standin f0 0.3 slope 1.0 vdead 9 amp 0.3]] alive
-    lassign [run_bench $deck [standin f0 0.3 slope 1.0 vdead 0.2]] dead
-    list [near [figure $alive fmin_ghz] 0.3 0.002] [figure $dead fmin_ghz] [figure $dead fmax_ghz]
+    lassign [run_bench $deck [standin f0 0.4 slope 1.0 vdead 9 amp 0.3]] alive
+    lassign [run_bench $deck [standin f0 0.4 slope 1.0 vdead 0.2]] dead
+    list [near [figure $alive fmin_ghz] 0.4 0.002] [figure $dead fmin_ghz] [figure $dead fmax_ghz]
 } -result {1 99 0}
 
 test bench-amplitude "an amplitude just above the least counts and one just below does not" -body {
@@ -63,10 +63,10 @@ test bench-amplitude "an amplitude just above the least counts and one just belo
 } -result {1 0}
 
 test bench-start "full swing just inside the start limit counts and just past it does not" -body {
-    lassign [run_bench $deck [standin ramp_ns 22]] inside
-    lassign [run_bench $deck [standin ramp_ns 26]] past
+    lassign [run_bench $deck [standin f0 1.0 slope 0.2 ramp_ns 16]] inside
+    lassign [run_bench $deck [standin f0 1.0 slope 0.2 ramp_ns 19]] past
     set start [figure $inside start_ns]
-    list [expr {$start > 17.6 && $start < 19.7}] [figure $past fmax_ghz]
+    list [expr {$start > 12.8 && $start < 13.9}] [figure $past fmax_ghz]
 } -result {1 0}
 
 test bench-push-up "pushing takes the larger change when VDD up moves the ring most" -body {

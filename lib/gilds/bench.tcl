@@ -4,7 +4,7 @@ namespace eval gilds::bench {
     # a run of one VTUNE point: full swing (80 % of the amplitude over the
     # last tail_ns) must come by start_ns, then settle cycles pass before
     # count cycles are timed; an amplitude below least is no oscillation
-    variable run {stop_ns 45 step_ps 10 start_ns 20 tail_ns 8 settle 4 count 8}
+    variable run {stop_ns 30 step_ps 10 start_ns 15 tail_ns 6 settle 4 count 6}
 
     # start kick into o1p and out of o1n, a triangle of 0.2 uA and 20 ps
     # (2 aC), which moves the stage 1 outputs apart by under 1 mV
