@@ -299,3 +299,27 @@ echo "tail_margin_mv = $&ringmv"
 .end}
     return [join $lines \n]\n
 }
+
+# free-running at one VTUNE: frequency, and the phase of the second
+# harmonic at each tail node and each tail-ring gate against tail node t1
+proc gilds::bench::order {design vtune} {
+    set lines [list [header "pmilfd4_core 2f ring phase order"]]
+    lappend lines {vdd VDD 0 {vdd}}
+    lappend lines "vtune VTUNE 0 $vtune"
+    lappend lines {vbias rail 0 {vdd}}
+    lappend lines {ibias rail IBIAS {ibias}}
+    lappend lines [dut $design]
+    lappend lines [kick]
+    lappend lines {.control
+tran 10p 30n
+let seen = v(O4P) - v(O4N)
+meas tran ta when seen=0 rise=10
+meas tran tb when seen=0 rise=20
+let freq = 10 / (tb - ta)
+let ghz = freq / 1e9
+echo "freq_ghz = $&ghz"
+fourier $&freq v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
+.endc
+.end}
+    return [join $lines \n]\n
+}

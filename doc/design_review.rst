@@ -1,0 +1,79 @@
+Design review
+=============
+
+The review of the plan named eleven failing cases, and a second review of the plan added two more. Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Load gates tied to VTUNE make the load source-gate voltage follow VDD, so a 100 mV step moves the ring by far more than the lock range.
+     - high
+     - The load gates hang on a diode-connected PMOS replica fed with a fixed share of IBIAS and the VTUNE transconductor current, with a MIM capacitor from that node to VDD. The extracted core still moves by 1.3 % to 2.7 % for 100 mV, above the budget of a third of the RF4 half range, because the replica current rises with VDD through the output conductance of the fixed-share and VTUNE devices.
+     - ``push_pct`` of the tuning bench at every corner; open as ``gilds:sizing`` and ``pmilfd4:spec:vdd_step``
+   * - 2
+     - A slip of a divide-by-4 moves the output by one input period, which a phase-jump count over half an output period misses.
+     - high
+     - Not built: the vstep bench will unwrap the phase against the input and count whole input periods.
+     - ``pmilfd4:spec:vdd_step``
+   * - 3
+     - A VTUNE point where the ring dies read as a low fmin and passed tuning_low.
+     - high
+     - The span is 0.3 V to 1.5 V, the fixed share keeps the loads on over it, and a point without full swing voids the sweep, which then prints failing values.
+     - tests ``bench-dead-top``, ``bench-dead-bottom``, ``bench-amplitude``; tuning bench at every corner
+   * - 4
+     - A start pulse on a port moves only the common mode, so the ring starts late from round-off.
+     - medium
+     - A differential current kick into o1p and o1n, which are labelled in the layout. Settling is counted from the first crossing of 80 % of the final amplitude, and a run without it voids the sweep.
+     - tests ``startup-schematic``, ``startup-extracted``; row ``startup``
+   * - 5
+     - The core alone has no OUT at VDDO/2.
+     - low
+     - The observed signal is a template setting, the zero crossing of O4P minus O4N for the core. The comparison with OUT waits for the top cell.
+     - tuning bench; ``pmilfd4:spec:duty_outp``
+   * - 6
+     - With M5 and M6 in deep triode, a quarter width could widen the lock range instead of narrowing it.
+     - high
+     - The gates of M1 to M4 are AC coupled and biased from their own node vb2, which lifts sa and sb above the saturation voltage of M5 and M6 at every corner.
+     - headroom bench and row ``m56_saturation``; the fault itself is ``gilds:faults:m56_quarter``
+   * - 7
+     - A doubled load width could pass both tuning rows.
+     - medium
+     - Planted as ``pmos_load_double``. With twice the load conductance the stage gain falls below the square root of 2 at every VTUNE point, the ring does not oscillate and the voided sweep fails tuning_low.
+     - fault ``pmos_load_double``
+   * - 8
+     - The sign-off budget fits in 60 minutes only with both cores busy.
+     - high
+     - Benches run 30 ns at a 10 ps step with the KLU solver, and the whole run was timed on two cores.
+     - ``doc/budget.md``
+   * - 9
+     - The duty and vstep shares left out their VTUNE search, fault rebuilds and the direct-mixing runs.
+     - medium
+     - Not built: the secant search of at most four 12 ns runs comes with the rf4 bench.
+     - ``pmilfd4:spec:rf4_lock_range``, ``doc/budget.md``
+   * - 10
+     - Sizing for a fixed current needs far more node capacitance than the circuit has.
+     - medium
+     - The stage current follows from node capacitance, swing and frequency, with the swing held inside the triode range of the loads.
+     - ``doc/sizing.md``; row ``core_current``
+   * - 11
+     - Six bisection steps over 30 % resolve too coarsely near the 8 % limit.
+     - medium
+     - Not built: seven steps over 15 % and 30 % with the resolution printed.
+     - ``pmilfd4:spec:rf4_lock_range``, ``pmilfd4:spec:rf2_lock_range``
+   * - 12
+     - A Monte Carlo sample without injection, whose free-running frequency ends within 0.25 % of 1.0 GHz, passes the lock test, so lock_mc cannot see a sample that fails to lock.
+     - high
+     - Not built: the duty bench must also require lock at the same VTUNE with the input 1 % above and 1 % below 4.0 GHz, where a free-running ring drifts by about 20 % of a period over the window.
+     - ``pmilfd4:spec:lock_mc``
+   * - 13
+     - A large start pulse can keep a ring running that would not start from noise.
+     - medium
+     - Every run of the tuning bench starts from rest with a kick of 2 aC, about 0.2 mV between o1p and o1n, at every corner and every VTUNE point including both ends, and must reach full swing within 15 ns.
+     - row ``startup`` at every corner; test ``startup-extracted``

@@ -1,0 +1,60 @@
+namespace eval gilds::sim {
+    namespace export run
+}
+
+proc gilds::sim::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the parameters of one corner of the limits file: {vdd temp .param-lines}
+proc gilds::sim::corner {name} {
+    set text [read_text [file join $::gilds::root signoff pmilfd4.limits.toml]]
+    foreach block [split [string map [list {[[corner]]} \x01] $text] \x01] {
+        if {[regexp "name = \"$name\"" $block] && [regexp {params = \{([^\}]*)\}} $block -> body]} {
+            set lines {}
+            foreach pair [split $body ,] {
+                lassign [split $pair =] key value
+                lappend lines ".param [string trim $key]=[string trim $value]"
+            }
+            regexp {vdd = ([0-9.]+)} $block -> vdd
+            regexp {temp = (-?[0-9.]+)} $block -> temp
+            return [list $vdd $temp [join $lines \n]]
+        }
+    }
+    error "corner $name is not in the limits file"
+}
+
+# run a deck with a netlist at the typical corner in folder and return
+# {figures output}, the figures being the "name = number" lines
+proc gilds::sim::run {deck netlist folder} {
+    global env
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    lassign [corner tt] vdd temp params
+    set lines [split $deck \n]
+    set text [lindex $lines 0]\n
+    append text ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    append text ".temp $temp\n.param vdd=$vdd\n$params\n"
+    append text $netlist\n
+    append text [join [lrange $lines 1 end] \n]\n
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {".control" ".control\nset num_threads=1"} $text]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    return [list $figures $output]
+}

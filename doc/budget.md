@@ -1,0 +1,40 @@
+# Simulation budget
+
+CI must end within 60 minutes on a machine that may have only two cores. The plan gives the sign-off run 45 minutes of wall time on two cores and leaves 15 minutes for the install, the build and the unit tests.
+
+## Tuning bench on the extracted core
+
+A tuning run is ten transient runs of 30 ns at a 10 ps maximum step: seven VTUNE points and three at the 1 GHz point (VDD at its nominal value and moved by 100 mV either way), 300 ns in all. The decks and extracted netlists that the sign-off run below left in `build/signoff/pmilfd4/spec/tuning/CORNER/` were run again one at a time, each on a core of its own (`taskset -c N ngspice -b run.sp`), outside `signoff` and without its ngspice start-up file, so pushing came out up to 0.04 points away from the sign-off figure. The extracted netlist has about 2,800 resistors and 1,000 capacitors.
+
+| corner | CPU time s | s for each simulated ns |
+|---|---|---|
+| tt | 102.2 | 0.34 |
+| ss_cold | 101.9 | 0.34 |
+| ss_hot | 101.7 | 0.34 |
+| ff_cold | 98.7 | 0.33 |
+| ff_hot | 100.0 | 0.33 |
+
+Before the sign-off configuration set the KLU solver (`[spice] options = "klu"`), a single 25 ns run at tt took 33.6 s, four to five times as long as the 7.5 s with KLU (the same deck run directly with ngspice both ways).
+
+The plan expected 0.04 s to 0.13 s for each simulated ns on an extracted netlist, and 1 to 2 CPU-minutes for the tuning bench at five corners. The measured cost is 0.33 s a ns and 8.4 CPU-minutes, three to eight times the estimate.
+
+## Whole sign-off run
+
+`/usr/bin/time -v taskset -c 0,1 signoff run signoff/pmilfd4.toml -j 2` on commit efa550c, 2026-12-23:
+
+| part | wall time |
+|---|---|
+| lock, DRC, LVS, extraction | about 12 s |
+| spec (tuning and headroom at five corners) | 276 s |
+| faults (pmos_load_double re-runs tuning_low at five corners, tail_wire_open_lvs runs LVS) | 386 s |
+| whole run | 11 min 3 s, 851 CPU-s |
+
+## Set against the plan's table
+
+| item | plan, CPU-minutes | measured, CPU-minutes |
+|---|---|---|
+| tuning at five corners | 1 to 2 | 8.4 |
+| faults re-running tuning | 1 to 3 (with duty) | about 6 for pmos_load_double |
+| DRC, LVS and extraction of the clean build | 3 to 5 | under 1 |
+
+At 0.33 s a simulated ns the benches still to come would not fit. The rf4 and rf2 benches (800 ns at five corners each), vstep (500 ns at five corners), duty (100 ns at 25 points) and the faults that re-run rf4 come to about 120 CPU-minutes, a wall time of about an hour on two cores. Those benches must therefore be planned by count at this cost: shorter searches and windows, fewer runs in the fault entries, and a cheaper extracted netlist where its accuracy allows it.
