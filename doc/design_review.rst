@@ -75,5 +75,5 @@ The review of the plan named eleven failing cases, and a second review of the pl
    * - 13
      - A large start pulse can keep a ring running that would not start from noise.
      - medium
-     - Every run of the tuning bench starts from rest with a kick of 2 aC, about 0.2 mV between o1p and o1n, at every corner and every VTUNE point including both ends, and must reach full swing within 15 ns.
+     - Every run of the tuning bench starts from rest with a kick of 2 aC into o1p and out of o1n, which parts them by 0.2 mV on the schematic and by 0.4 mV to 0.5 mV on the extracted netlist, at every corner and every VTUNE point including both ends, and must reach full swing within 15 ns.
      - row ``startup`` at every corner; test ``startup-extracted``

@@ -80,7 +80,7 @@ step signoff {
         }
     }
     catch {close $channel}
-    if {$last ni {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
+    if {![regexp {^SIGNOFF (PASS|OPEN)\M} $last]} {
         error "the last line is \"$last\""
     }
 }

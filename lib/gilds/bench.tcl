@@ -29,6 +29,12 @@ proc gilds::bench::dut {design} {
     return [join $lines \n]
 }
 
+# supplies of a bench: IBIAS comes from a rail of its own, so that the
+# current of VDD is the core's alone
+proc gilds::bench::sources {vdd vtune} {
+    return [join [list "vdd VDD 0 {$vdd}" "vtune VTUNE 0 {$vtune}" {vbias rail 0 {vdd}} {ibias rail IBIAS {ibias}}] \n]
+}
+
 proc gilds::bench::kick {} {
     variable kick
     dict with kick {
@@ -95,10 +101,7 @@ proc gilds::bench::tuning {design} {
     set lines [list [header "pmilfd4_core tuning bench"]]
     lappend lines {.param point=0 push=0 at1g=0 frac1g=0.5}
     lappend lines {.param vtune_set={vtune_lo + (vtune_hi - vtune_lo) * (at1g > 0.5 ? frac1g : point / 6)}}
-    lappend lines {vdd VDD 0 {vdd + push * vstep}}
-    lappend lines {vtune VTUNE 0 {vtune_set}}
-    lappend lines {vbias rail 0 {vdd}}
-    lappend lines {ibias rail IBIAS {ibias}}
+    lappend lines [sources {vdd + push * vstep} vtune_set]
     lappend lines [dut $design]
     lappend lines [kick]
     lappend lines {.control}
@@ -206,10 +209,7 @@ proc gilds::bench::startup {design} {
     set end [expr {[dict get $kick delay_ps] + 2 * [dict get $kick edge_ps]}]
     set lines [list [header "pmilfd4_core start-up bench"]]
     lappend lines {.param point=0}
-    lappend lines {vdd VDD 0 {vdd}}
-    lappend lines {vtune VTUNE 0 {vtune_lo + (vtune_hi - vtune_lo) * point}}
-    lappend lines {vbias rail 0 {vdd}}
-    lappend lines {ibias rail IBIAS {ibias}}
+    lappend lines [sources vdd {vtune_lo + (vtune_hi - vtune_lo) * point}]
     lappend lines [dut $design]
     lappend lines [kick]
     lappend lines {.control}
@@ -244,10 +244,7 @@ proc gilds::bench::headroom {design} {
     set tail [dict get $design tail]
     set lines [list [header "pmilfd4_core headroom bench"]]
     lappend lines {.param point=0}
-    lappend lines {vdd VDD 0 {vdd}}
-    lappend lines {vtune VTUNE 0 {vtune_lo + (vtune_hi - vtune_lo) * point}}
-    lappend lines {vbias rail 0 {vdd}}
-    lappend lines {ibias rail IBIAS {ibias}}
+    lappend lines [sources vdd {vtune_lo + (vtune_hi - vtune_lo) * point}]
     lappend lines [dut $design]
     foreach {probe gate drain source size} [list \
             m5 g5 sa 0 $inject m6 g6 sb 0 $inject \
@@ -304,10 +301,7 @@ echo "tail_margin_mv = $&ringmv"
 # harmonic at each tail node and each tail-ring gate against tail node t1
 proc gilds::bench::order {design vtune} {
     set lines [list [header "pmilfd4_core 2f ring phase order"]]
-    lappend lines {vdd VDD 0 {vdd}}
-    lappend lines "vtune VTUNE 0 $vtune"
-    lappend lines {vbias rail 0 {vdd}}
-    lappend lines {ibias rail IBIAS {ibias}}
+    lappend lines [sources vdd $vtune]
     lappend lines [dut $design]
     lappend lines [kick]
     lappend lines {.control

@@ -1,6 +1,6 @@
 # Sizing of the divider core
 
-The first sizes of `pmilfd4_core` are set by hand from the node capacitance, the swing and the output frequency. They live in one dict in `designs/pmilfd4.tcl`, which the table-based sizing will replace. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. Every measured figure below comes from the sign-off run `signoff run signoff/pmilfd4.toml -j 2` of 2026-12-23 on commit efa550c (extracted netlists with resistance and capacitance), unless another run is named.
+The first sizes of `pmilfd4_core` follow from the node capacitance, the swing and the output frequency, and trial simulations then moved several sizes: throw-away decks on the schematic (not in the repository) chose the pair, load, replica and degeneration sizes, and the tuning bench on extracted scratch copies chose the fixed share. They live in one dict in `designs/pmilfd4.tcl`, which the table-based sizing will replace. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. Every measured figure below comes from the sign-off run `signoff run signoff/pmilfd4.toml -j 2` of 2026-12-23 on commit efa550c (extracted netlists with resistance and capacitance), unless another run is named.
 
 ## Node capacitance and stage current
 
