@@ -1,5 +1,5 @@
 namespace eval gilds::bench {
-    namespace export tuning
+    namespace export tuning startup headroom order
 
     # a run of one VTUNE point: full swing (80 % of the amplitude over the
     # last tail_ns) must come by start_ns, then settle cycles pass before
@@ -42,7 +42,8 @@ proc gilds::bench::kick {} {
     }
 }
 
-# control lines that time one run and set ok, freq_ghz, core_ma and tfull_ns
+# control lines that time one run and set ok, freq_ghz, core_ma, tfull_ns,
+# vtune_now and amp_v
 proc gilds::bench::measure {what} {
     variable run
     variable observe
