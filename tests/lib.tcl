@@ -5,19 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require gilds
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} read_text {} gilds::sim::read_text
+interp alias {} write_text {} gilds::sim::write_text
 
 proc run_bench {deck netlist {folder ""}} {
     if {$folder eq ""} {

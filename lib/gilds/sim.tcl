@@ -9,6 +9,13 @@ proc gilds::sim::read_text {path} {
     return $text
 }
 
+proc gilds::sim::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # the parameters of one corner of the limits file: {vdd temp .param-lines}
 proc gilds::sim::corner {name} {
     set text [read_text [file join $::gilds::root signoff pmilfd4.limits.toml]]
@@ -44,11 +51,8 @@ proc gilds::sim::run {deck netlist folder} {
     append text ".temp $temp\n.param vdd=$vdd\n$params\n"
     append text $netlist\n
     append text [join [lrange $lines 1 end] \n]\n
-    file mkdir $folder
     set path [file join $folder deck.sp]
-    set channel [open $path w]
-    puts -nonewline $channel [string map {".control" ".control\nset num_threads=1"} $text]
-    close $channel
+    write_text $path [string map {".control" ".control\nset num_threads=1"} $text]
     catch {exec ngspice -b $path 2>@1} output
     set figures {}
     foreach line [split $output \n] {
