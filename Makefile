@@ -1,19 +1,31 @@
 GILDS = tclsh bin/gilds
-SOURCES = designs/pmilfd4.tcl $(wildcard lib/gilds/*.tcl) bin/gilds
+LIBRARY = $(wildcard lib/gilds/*.tcl)
+TABLES = build/tables/sky130/done
+SIZED = designs/pmilfd4.sized.tcl
+BENCHES = benches/tuning.sp benches/startup.sp benches/headroom.sp benches/states.sp
 
-all: netlist benches layout
+all: tables size netlist benches layout
 
+tables: $(TABLES)
+size: $(SIZED)
 netlist: cells/pmilfd4_core.spice
-benches: benches/tuning.sp benches/startup.sp benches/headroom.sp benches/states.sp
+benches: $(BENCHES)
 layout: build/gds/pmilfd4_core.gds
 
-cells/pmilfd4_core.spice: $(SOURCES)
+$(TABLES): designs/pmilfd4.tcl lib/gilds/tables.tcl signoff/pmilfd4.limits.toml
+	$(GILDS) tables
+	touch $@
+
+$(SIZED): designs/pmilfd4.tcl $(TABLES) $(LIBRARY)
+	$(GILDS) size
+
+cells/pmilfd4_core.spice: $(SIZED) $(LIBRARY) bin/gilds
 	$(GILDS) netlist
 
-benches/tuning.sp benches/startup.sp benches/headroom.sp benches/states.sp: $(SOURCES)
+$(BENCHES) &: $(SIZED) $(LIBRARY) bin/gilds
 	$(GILDS) benches
 
-build/gds/pmilfd4_core.gds: $(SOURCES) $(wildcard layout/*.tcl)
+build/gds/pmilfd4_core.gds: $(SIZED) $(LIBRARY) bin/gilds $(wildcard layout/*.tcl)
 	$(GILDS) layout
 
 test:
@@ -22,4 +34,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all netlist benches layout test clean
+.PHONY: all tables size netlist benches layout test clean

@@ -1,31 +1,31 @@
-# first sizes of the divider core, from the hand derivation in doc/sizing.md
-# widths and lengths in um (w is the total of nf fingers), capacitor sides in um,
-# resistor lengths in um
+# targets and design choices of the divider core; gilds size derives every
+# size from them and writes designs/pmilfd4.sized.tcl
+# lengths and finger widths in um, capacitances in fF, currents in uA
 
 set design {
-    targets {fout_ghz 1.0 swing_v 0.4 node_ff 35 stage_ma 0.11}
+    targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 18 margin_high_pct 45}
 
-    pair    {w 16.0 l 0.15 nf 8}
-    load    {w 2.5 l 0.15 nf 1}
-    dummy   {w 1.0 l 0.15 nf 1}
+    pair    {l 0.15 wf 2.0 gm_id 18.3}
+    load    {l 0.15 wf 2.5 headroom 1.33}
+    replica {l 0.15 wf 1.0 nf 1}
+    dummy   {l 0.15 wf 1.0 nf 1}
 
-    tail    {w 4.0 l 0.15 nf 2}
-    inject  {w 16.0 l 0.5 nf 8}
-    bias    {w 4.0 l 0.5 nf 2}
+    tail    {l 0.15 wf 2.0 gm_id 10}
+    inject  {l 0.5 wf 2.0}
+    bias    {l 0.5 wf 2.0 nf 2}
 
-    fixed   {w 4.0 l 0.6 nf 2}
-    tune    {w 4.0 l 0.5 nf 2}
-    degen   {l 10.0}
-    replica {w 1.0 l 0.15 nf 1}
+    fixed   {wf 2.0 nf 2 lengths {0.5 0.6 0.65 0.7 0.75 0.8} headroom 1.05}
+    tune    {l 0.5 wf 2.0 nf 2}
+    degen   {}
 
-    mirror  {w 4.0 l 0.5 nf 2}
-    pdiode  {w 2.0 l 0.5 nf 1}
-    psource {w 2.0 l 0.5 nf 1}
-    gbias   {w 1.0 l 1.5 nf 1}
+    mirror  {l 0.5 wf 2.0 nf 2}
+    pdiode  {l 0.5 wf 2.0 nf 1}
+    psource {l 0.5 wf 2.0 nf 1}
+    gbias   {l 1.5 wf 1.0 nf 1}
 
-    rgate   {l 10.0}
-    ctail   {w 6.0 l 6.0}
-    crf2    {w 5.0 l 5.0}
-    crf4    {w 8.0 l 8.0}
-    cload   {w 8.0 l 8.0}
+    rgate   {corner_mhz 27}
+    ctail   {ratio 15}
+    crf2    {ratio 10}
+    crf4    {ratio 2.5}
+    cload   {ratio 5}
 }

@@ -10,7 +10,7 @@ proc setting {name default} {
     return $default
 }
 
-set design_path [setting GILDS_DESIGN designs/pmilfd4.tcl]
+set design_path [setting GILDS_DESIGN designs/pmilfd4.sized.tcl]
 set gds_path [setting GILDS_GDS build/gds/pmilfd4_core.gds]
 set cell pmilfd4_core
 

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 
-set design [gilds::design::read [file join $root designs pmilfd4.tcl]]
+set design [gilds::design::read [file join $root designs pmilfd4.sized.tcl]]
 set deck [gilds::bench::tuning $design]
 set standin [read_text [file join $root tests cases standin_core.spice]]
 
@@ -29,6 +29,18 @@ test bench-rising "a rising tuning curve gives its ends, the 1 GHz point and the
         [near [figure $figures vtune_1g] 1.3 0.002] [near [figure $figures core_ma_max] 0.65 0.002] \
         [expr {[figure $figures push_pct] < 0.01}]
 } -result {1 1 1 1 1}
+
+test bench-points "every VTUNE point prints its frequency, rising with the stand-in's curve" -body {
+    lassign [run_bench $deck [standin]] figures
+    set result {}
+    for {set k 0} {$k <= 6} {incr k} {
+        lappend result [near [figure $figures point_ghz_$k] [expr {0.5 + 0.1 * $k}] 0.002]
+        if {$k > 0} {
+            lappend result [expr {[figure $figures point_ghz_$k] > [figure $figures point_ghz_[expr {$k - 1}]]}]
+        }
+    }
+    lsort -unique $result
+} -result 1
 
 test bench-falling "a falling tuning curve gives the same ends the other way round" -body {
     lassign [run_bench $deck [standin f0 1.1 slope -0.5 ma_slope -0.1]] figures

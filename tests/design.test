@@ -12,7 +12,7 @@ proc refusal {name} {
 }
 
 test design-default "the default design is read" -body {
-    dict get [gilds::design::read [file join $root designs pmilfd4.tcl]] pair nf
+    dict get [gilds::design::read [file join $root designs pmilfd4.sized.tcl]] pair nf
 } -result 8
 
 test design-missing-key "a missing device is refused by name" -body {
@@ -65,5 +65,35 @@ test design-safe "a design file cannot run commands outside its sandbox" -body {
     catch {gilds::design::read $path} message
     set message
 } -match glob -result {*invalid command name "exec"*}
+
+proc choice_refusal {name} {
+    if {![catch {gilds::design::choices [file join $::root tests cases choices $name.tcl]} message]} {
+        return "accepted"
+    }
+    return $message
+}
+
+test choices-default "the targets and choices of the default design are read" -body {
+    dict get [gilds::design::choices [file join $root designs pmilfd4.tcl]] fixed lengths
+} -result {0.5 0.6 0.65 0.7 0.75 0.8}
+
+test choices-missing "a missing choice is refused by name" -body {
+    choice_refusal missing_choice
+} -match glob -result {*missing key pair.gm_id}
+
+test choices-garbled-list "a garbled entry of a list of lengths is refused" -body {
+    choice_refusal garbled_lengths
+} -match glob -result {*fixed.lengths = "0,6" is not a positive number}
+
+test choices-fractional "a fractional finger count is refused" -body {
+    choice_refusal fractional_choice
+} -match glob -result {*replica.nf = "1.5" is not a whole number}
+
+test choices-sized-refused "a sized design is not a file of choices" -body {
+    if {![catch {gilds::design::choices [file join $root designs pmilfd4.sized.tcl]} message]} {
+        set message accepted
+    }
+    set message
+} -match glob -result {*missing key pair.*}
 
 cleanupTests

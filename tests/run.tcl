@@ -62,12 +62,24 @@ proc run {args} {
     }
 }
 
-foreach file {tests/design.test tests/netlist.test tests/bench.test tests/states.test} {
+foreach file {tests/design.test tests/netlist.test tests/bench.test tests/states.test tests/compare.test} {
     suite $file
 }
 
 step build {
     run make all
+}
+
+# the committed sizes, netlist and benches are the ones the build writes
+step generated {
+    set changed [exec git status --porcelain -- designs cells benches]
+    if {$changed ne ""} {
+        error "the build changed committed files:\n$changed"
+    }
+}
+
+foreach file {tests/tables.test tests/size.test tests/predict.test} {
+    suite $file
 }
 
 # one ngspice run a core
@@ -88,6 +100,10 @@ step signoff {
     if {![regexp {^SIGNOFF (PASS|OPEN)\M} $last]} {
         error "the last line is \"$last\""
     }
+}
+
+step compare {
+    run tclsh bin/gilds compare
 }
 
 puts "== pending"

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # the ring must reach full swing from a kick of at most 1 mV within this
 # many of its own cycles, at both ends of the VTUNE span
 set most_cycles 10
-set design [gilds::design::read [file join $root designs pmilfd4.tcl]]
+set design [gilds::design::read [file join $root designs pmilfd4.sized.tcl]]
 set deck [gilds::bench::startup $design]
 
 proc startup {netlist} {

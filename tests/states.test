@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 
-set design [gilds::design::read [file join $root designs pmilfd4.tcl]]
+set design [gilds::design::read [file join $root designs pmilfd4.sized.tcl]]
 set deck [gilds::bench::states $design]
 set standin [read_text [file join $root tests cases standin_states.spice]]
 

@@ -3,7 +3,7 @@ namespace eval gilds::design {
 
     # the fields that each entry of the dict must give
     variable fields {
-        targets {fout_ghz swing_v node_ff stage_ma}
+        targets {fout_ghz swing_v wiring_ff margin_low_pct margin_high_pct}
         pair    {w l nf}
         load    {w l nf}
         dummy   {w l nf}
@@ -25,12 +25,102 @@ namespace eval gilds::design {
         cload   {w l}
     }
 
+    # the targets and choices of a design file, from which gilds size
+    # derives the fields above
+    variable choices {
+        targets {fout_ghz swing_v wiring_ff margin_low_pct margin_high_pct}
+        pair    {l wf gm_id}
+        load    {l wf headroom}
+        replica {l wf nf}
+        dummy   {l wf nf}
+        tail    {l wf gm_id}
+        inject  {l wf}
+        bias    {l wf nf}
+        fixed   {wf nf lengths headroom}
+        tune    {l wf nf}
+        degen   {}
+        mirror  {l wf nf}
+        pdiode  {l wf nf}
+        psource {l wf nf}
+        gbias   {l wf nf}
+        rgate   {corner_mhz}
+        ctail   {ratio}
+        crf2    {ratio}
+        crf4    {ratio}
+        cload   {ratio}
+    }
+
+    # the kind of part of each entry
+    variable kinds {
+        pair nfet load pfet dummy nfet tail nfet inject nfet bias nfet
+        fixed nfet tune nfet degen rhigh replica pfet mirror nfet
+        pdiode pfet psource pfet gbias nfet rgate rxhigh
+        ctail mim crf2 mim crf4 mim cload mim
+    }
+
     # kit limits that a size must respect
     variable minimum {mos_l 0.15 mos_w 0.42 cap_side 2.0 cap_side_max 30.0 res_l 0.5}
 }
 
-# read a design file in a safe interpreter and return its checked dict
+proc gilds::design::kinds {} {
+    variable kinds
+    return $kinds
+}
+
+# read a sized design file in a safe interpreter and return its checked dict
 proc gilds::design::read {path} {
+    set design [evaluate $path]
+    check $design $path
+    return $design
+}
+
+# read a design file of targets and choices and return its checked dict
+proc gilds::design::choices {path} {
+    variable choices
+    set design [evaluate $path]
+    if {[catch {dict size $design}]} {
+        error "$path: the design is not a dict"
+    }
+    dict for {entry names} $choices {
+        if {![dict exists $design $entry]} {
+            error "$path: missing key $entry"
+        }
+        set value [dict get $design $entry]
+        if {[catch {dict size $value}]} {
+            error "$path: $entry is not a dict of [join $names {, }]"
+        }
+        foreach name $names {
+            if {![dict exists $value $name]} {
+                error "$path: missing key $entry.$name"
+            }
+            set numbers [dict get $value $name]
+            if {$name ne "lengths" && [llength $numbers] != 1 || [llength $numbers] == 0} {
+                error "$path: $entry.$name = \"$numbers\" is not one positive number"
+            }
+            foreach number $numbers {
+                if {![string is double -strict $number] || $number <= 0} {
+                    error "$path: $entry.$name = \"$number\" is not a positive number"
+                }
+            }
+            if {$name eq "nf" && ![string is integer -strict $numbers]} {
+                error "$path: $entry.nf = \"$numbers\" is not a whole number"
+            }
+        }
+        foreach name [dict keys $value] {
+            if {$name ni $names} {
+                error "$path: unknown key $entry.$name"
+            }
+        }
+    }
+    foreach entry [dict keys $design] {
+        if {![dict exists $choices $entry]} {
+            error "$path: unknown key $entry"
+        }
+    }
+    return $design
+}
+
+proc gilds::design::evaluate {path} {
     if {![file readable $path]} {
         error "design file $path can't be read"
     }
@@ -50,7 +140,6 @@ proc gilds::design::read {path} {
     } finally {
         interp delete $sandbox
     }
-    check $design $path
     return $design
 }
 

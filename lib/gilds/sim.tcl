@@ -34,9 +34,21 @@ proc gilds::sim::corner {name} {
     error "corner $name is not in the limits file"
 }
 
-# run a deck with a netlist at the typical corner in folder and return
-# {figures output}, the figures being the "name = number" lines
-proc gilds::sim::run {deck netlist folder} {
+# the test conditions of one corner of the limits file as a dict
+proc gilds::sim::corner_params {name} {
+    set result {}
+    foreach line [split [lindex [corner $name] 2] \n] {
+        if {![regexp {^\.param (\w+)=(\S+)$} $line -> key value] || ![string is double -strict $value]} {
+            error "corner $name of the limits file has a garbled parameter \"$line\""
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+# run a deck with a netlist at a corner of the limits file in folder and
+# return {figures output}, the figures being the "name = number" lines
+proc gilds::sim::run {deck netlist folder {name tt}} {
     global env
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed"
@@ -44,10 +56,11 @@ proc gilds::sim::run {deck netlist folder} {
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    lassign [corner tt] vdd temp params
+    lassign [corner $name] vdd temp params
+    set process [dict get [gilds::tables::corners] $name process]
     set lines [split $deck \n]
     set text [lindex $lines 0]\n
-    append text ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    append text ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n"
     append text ".temp $temp\n.param vdd=$vdd\n$params\n"
     append text $netlist\n
     append text [join [lrange $lines 1 end] \n]\n
@@ -70,7 +83,7 @@ proc gilds::sim::run {deck netlist folder} {
     }
     set figures {}
     foreach line [split $output \n] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$} $line -> name value]} {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
             dict lappend figures $name $value
         }
     }

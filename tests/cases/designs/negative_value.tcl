@@ -3,7 +3,7 @@
 # resistor lengths in um
 
 set design {
-    targets {fout_ghz 1.0 swing_v 0.4 node_ff 35 stage_ma 0.11}
+    targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 18 margin_high_pct 45}
 
     pair    {w 16.0 l 0.15 nf 8}
     load    {w 2.5 l 0.15 nf 1}

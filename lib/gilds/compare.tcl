@@ -1,0 +1,224 @@
+namespace eval gilds::compare {
+    namespace export corners extracted judge table
+
+    # figures of values.csv by their rows, and those of the tuning run.log
+    variable rows {
+        tuning_low fmin_ghz tuning_high fmax_ghz
+        core_current core_ma_max m56_saturation m56_margin_mv
+    }
+    variable logged {
+        point_ghz_0 point_ghz_1 point_ghz_2 point_ghz_3 point_ghz_4 point_ghz_5 point_ghz_6
+        vtune_1g push_pct
+    }
+    variable figures {
+        point_ghz_0 point_ghz_1 point_ghz_2 point_ghz_3 point_ghz_4 point_ghz_5 point_ghz_6
+        fmin_ghz fmax_ghz core_ma_max m56_margin_mv vtune_1g push_pct
+    }
+
+    # a prediction passes within a factor of 2 of sign-off
+    variable low 0.5
+    variable high 2.0
+
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+proc gilds::compare::corners {} {
+    set text [gilds::sim::read_text [file join $::gilds::root signoff pmilfd4.limits.toml]]
+    set names {}
+    foreach {match name} [regexp -all -inline {\[\[corner\]\]\s+name\s*=\s*"([^"]+)"} $text] {
+        lappend names $name
+    }
+    return $names
+}
+
+# a value that a ratio can be formed from, or an error naming where it
+# came from
+proc gilds::compare::positive {text where figure corner} {
+    variable number
+    if {![regexp $number $text]} {
+        error "$where gives $figure at $corner as \"$text\", which is not a number"
+    }
+    if {$text <= 0} {
+        error "$where gives $figure at $corner as $text, at or below zero, so no ratio can be formed"
+    }
+    return $text
+}
+
+proc gilds::compare::readable {path why} {
+    if {[catch {gilds::sim::read_text $path} text]} {
+        error "$path can't be read, $why: $text"
+    }
+    return $text
+}
+
+proc gilds::compare::report {folder} {
+    # tcllib is loaded here, so that the other commands run without it
+    package require json
+    set path [file join $folder report.json]
+    set text [readable $path "so there is no sign-off run to compare with"]
+    if {[catch {json::json2dict $text} report]} {
+        error "$path is not JSON: $report"
+    }
+    if {[catch {dict exists $report checks spec} present] || !$present} {
+        error "$path has no checks.spec, so the sign-off run measured no figures"
+    }
+}
+
+# corner -> figure -> value of the rows of values.csv
+proc gilds::compare::values {path corners} {
+    package require csv
+    variable rows
+    set lines [split [readable $path "so no figure of values.csv is known"] \n]
+    set header [csv::split [string trimright [lindex $lines 0] \r]]
+    set columns {}
+    foreach column {row where value} {
+        set index [lsearch -exact $header $column]
+        if {$index < 0} {
+            error "$path:1: the header has no column $column"
+        }
+        lappend columns $index
+    }
+
+    set found {}
+    set seen {}
+    foreach corner $corners {
+        dict set found $corner {}
+    }
+    set line 1
+    foreach text [lrange $lines 1 end] {
+        incr line
+        set fields [csv::split [string trimright $text \r]]
+        lassign [lmap index $columns {lindex $fields $index}] row where value
+        if {![dict exists $rows $row] || $where ni $corners} {
+            continue
+        }
+        set figure [dict get $rows $row]
+        if {[dict exists $seen $where $figure]} {
+            error "$path:$line gives $figure at $where a second time, first at line [dict get $seen $where $figure]"
+        }
+        dict set seen $where $figure $line
+        dict set found $where $figure [positive $value $path:$line $figure $where]
+    }
+
+    foreach corner $corners {
+        dict for {row figure} $rows {
+            if {![dict exists $found $corner $figure]} {
+                error "$path has no row $row at $corner, so $figure at $corner is unknown"
+            }
+        }
+    }
+    return $found
+}
+
+# figure -> value of the "name = number" lines of one tuning run.log
+proc gilds::compare::log {path corner} {
+    variable logged
+    set text [readable $path "so the tuning figures at $corner are unknown"]
+    set found {}
+    set seen {}
+    set line 0
+    foreach content [split $text \n] {
+        incr line
+        if {![regexp {^\s*(\w+)\s*=(.*)$} $content match name value] || $name ni $logged} {
+            continue
+        }
+        if {[dict exists $seen $name]} {
+            error "$path:$line gives $name at $corner a second time, first at line [dict get $seen $name]"
+        }
+        dict set seen $name $line
+        dict set found $name [positive [string trim $value] $path:$line $name $corner]
+    }
+
+    foreach name $logged {
+        if {![dict exists $found $name]} {
+            error "$path has no line \"$name = number\", so $name at $corner is unknown"
+        }
+    }
+    return $found
+}
+
+# corner -> figure -> value of a sign-off run in folder
+proc gilds::compare::extracted {folder corners} {
+    report $folder
+    set spec [file join $folder spec]
+    set found [values [file join $spec values.csv] $corners]
+    foreach corner $corners {
+        dict for {name value} [log [file join $spec tuning $corner run.log] $corner] {
+            dict set found $corner $name $value
+        }
+    }
+    return $found
+}
+
+# the ratios of predicted over extracted as corner -> figure -> {predicted
+# extracted ratio}, the worst entry, the count of misses and the verdict,
+# pass or fail; input that gives no ratio is a Tcl error
+proc gilds::compare::judge {predictions extracted} {
+    variable figures
+    variable low
+    variable high
+    foreach corner [dict keys $predictions] {
+        if {![dict exists $extracted $corner]} {
+            error "the predictions give corner $corner, which has no extracted figures"
+        }
+    }
+
+    if {[dict size $extracted] == 0} {
+        error "there are no extracted figures to compare with"
+    }
+
+    set ratios {}
+    set worst {}
+    set misses 0
+    dict for {corner measured} $extracted {
+        if {![dict exists $predictions $corner]} {
+            error "the predictions give no corner $corner"
+        }
+        set predicted [dict get $predictions $corner]
+        foreach name [dict keys $predicted] {
+            if {$name ni $figures} {
+                error "the predictions give $name at $corner, which is no figure of the comparison"
+            }
+        }
+        foreach name $figures {
+            if {![dict exists $predicted $name]} {
+                error "the predictions give no $name at $corner"
+            }
+            if {![dict exists $measured $name]} {
+                error "the extracted figures give no $name at $corner"
+            }
+            set guess [positive [dict get $predicted $name] "the prediction" $name $corner]
+            set value [positive [dict get $measured $name] "the extraction" $name $corner]
+            set ratio [expr {double($guess) / $value}]
+            dict set ratios $corner $name [dict create predicted $guess extracted $value ratio $ratio]
+            if {$ratio > $high || $ratio < $low} {
+                incr misses
+            }
+            set distance [expr {abs(log($ratio))}]
+            if {$worst eq "" || $distance > [dict get $worst distance]} {
+                set worst [dict create corner $corner figure $name ratio $ratio distance $distance]
+            }
+        }
+    }
+    dict unset worst distance
+    set verdict [expr {$misses > 0 ? "fail" : "pass"}]
+    dict create ratios $ratios worst $worst misses $misses verdict $verdict
+}
+
+# the ratios as a Markdown table, a cell being predicted/extracted = ratio
+proc gilds::compare::table {ratios} {
+    variable figures
+    set corners [dict keys $ratios]
+    set lines [list "| figure | [join $corners { | }] |"]
+    lappend lines |[string repeat ---| [expr {[llength $corners] + 1}]]
+    foreach name $figures {
+        set cells [list $name]
+        foreach corner $corners {
+            dict with ratios $corner $name {
+                lappend cells [format "%.3g/%.3g = %.2f" $predicted $extracted $ratio]
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [join $lines \n]
+}

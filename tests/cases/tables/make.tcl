@@ -1,0 +1,51 @@
+# writes the stand-in tables of the table reader tests: tclsh make.tcl
+set here [file dirname [file normalize [info script]]]
+
+# values linear in the biases, which the interpolation must return exactly
+proc rows {} {
+    set rows {}
+    for {set d 0} {$d < 2} {incr d} {
+        for {set g 0} {$g < 4} {incr g} {
+            set vgs [expr {0.025 * $g}]
+            set vds [expr {0.05 * $d}]
+            set values [list [expr {1e-6 * (1 + $vgs + 2 * $vds)}]]
+            foreach k {1 2 3} {
+                lappend values [expr {1e-5 * $k * (1 + $vgs)}]
+            }
+            lappend values 0.7 [expr {0.1 + $vgs}]
+            foreach k {1 2 3 4 5} {
+                lappend values [expr {1e-15 * $k * (1 + $vds)}]
+            }
+            set text {}
+            foreach value $values {
+                lappend text [format %.6g $value]
+            }
+            lappend rows [join $text]
+        }
+    }
+    return $rows
+}
+
+proc table {name body {corner tt} {process tt} {temp 27} {end 1}} {
+    global here
+    set lines [list "# stand-in nfet table, written by tests/cases/tables/make.tcl for the table reader tests"]
+    lappend lines "model sky130_fd_pr__nfet_01v8" "corner $corner" "process $process" "temp $temp"
+    lappend lines "vgs 0 0.075 0.025" "vds 0 0.05 0.05" "vsb 0 0 0.25"
+    lappend lines "columns id gm gds gmb vth vdsat cgg cgd cgs cdb csb" "geometry 0.15 2 8"
+    lappend lines {*}$body
+    if {$end} {
+        lappend lines end
+    }
+    file mkdir [file join $here $name tt]
+    set channel [open [file join $here $name tt nfet.tbl] w]
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+}
+
+table good [rows]
+table cut [lrange [rows] 0 4] tt tt 27 0
+table foreign [rows] ss_cold ss -40
+set garbled [rows]
+lset garbled 3 [lreplace [lindex $garbled 3] 2 2 abc]
+table garbled $garbled
+table endless [rows] tt tt 27 0

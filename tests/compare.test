@@ -1,0 +1,259 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+set cases [file join $root build tests compare]
+file delete -force $cases
+set corners [gilds::compare::corners]
+
+# sign-off figures of the stand-in runs, the same at every corner
+set base {
+    point_ghz_0 0.7 point_ghz_1 0.8 point_ghz_2 0.9 point_ghz_3 1.0
+    point_ghz_4 1.1 point_ghz_5 1.2 point_ghz_6 1.3
+    fmin_ghz 0.7 fmax_ghz 1.3 core_ma_max 0.55 m56_margin_mv 180 vtune_1g 0.75 push_pct 1.8
+}
+set csv_rows {tuning_low fmin_ghz GHz tuning_high fmax_ghz GHz core_current core_ma_max mA m56_saturation m56_margin_mv mV}
+
+proc figures {} {
+    set result {}
+    foreach corner $::corners {
+        dict set result $corner $::base
+    }
+    return $result
+}
+
+proc drop {figures corner names} {
+    foreach name $names {
+        dict unset figures $corner $name
+    }
+    return $figures
+}
+
+# a stand-in sign-off folder holding the figures as values.csv rows and
+# run.log lines; a corner left with no tuning figure gets no run.log
+proc write_case {name figures} {
+    set folder [file join $::cases $name]
+    write_text [file join $folder report.json] \
+        "{\"verdict\": \"OPEN\", \"checks\": {\"spec\": {\"status\": \"open\", \"items\": \[\]}}}\n"
+
+    set csv "row,where,value,unit,netlist\n"
+    foreach {row figure unit} $::csv_rows {
+        dict for {corner values} $figures {
+            if {[dict exists $values $figure]} {
+                append csv "$row,$corner,[dict get $values $figure],$unit,layout\n"
+            }
+        }
+    }
+    append csv "core_width,the bounding box of pmilfd4_core,35.11,um,layout\n"
+    write_text [file join $folder spec values.csv] $csv
+
+    dict for {corner values} $figures {
+        set log "tuning: point 0 vtune 0.3 V, 0.7 GHz, 0.5 mA\ntop                 =  3.4e-01 at=  2.4e-08\n"
+        set any 0
+        dict for {name value} $values {
+            if {$name in $gilds::compare::logged} {
+                append log "$name = $value\n"
+                set any 1
+            }
+        }
+        if {$any} {
+            write_text [file join $folder spec tuning $corner run.log] $log
+        }
+    }
+    return $folder
+}
+
+# the error of reading a stand-in folder
+proc fault {folder} {
+    if {![catch {gilds::compare::extracted $folder $::corners} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# predictions of the stand-in figures, times factor where a change gives one
+proc predictions {args} {
+    set result {}
+    foreach corner $::corners {
+        dict set result $corner $::base
+    }
+    foreach {corner name factor} $args {
+        dict set result $corner $name [expr {[dict get $::base $name] * $factor}]
+    }
+    return $result
+}
+
+proc line {path number} {
+    lindex [split [read_text $path] \n] [expr {$number - 1}]
+}
+
+set plain [gilds::compare::extracted [write_case plain [figures]] $corners]
+
+test compare-read "every figure of every corner is read back as written" -body {
+    set wrong 0
+    foreach corner $corners {
+        dict for {name value} $base {
+            if {[dict get $plain $corner $name] != $value} {
+                incr wrong
+            }
+        }
+    }
+    list [dict size $plain] [dict size [dict get $plain tt]] $wrong
+} -result {5 13 0}
+
+test compare-near "ratios near 1 pass and the farthest is the worst" -body {
+    set changes {}
+    set index 0
+    foreach corner $corners {
+        foreach name [dict keys $base] {
+            lappend changes $corner $name [expr {$index % 2 ? 0.9 : 1.1}]
+            incr index
+        }
+    }
+    lappend changes ff_cold push_pct 0.8
+    set judged [gilds::compare::judge [predictions {*}$changes] $plain]
+    dict with judged {
+        list $verdict $misses [dict get $worst corner] [dict get $worst figure] [format %.3f [dict get $worst ratio]]
+    }
+} -result {pass 0 ff_cold push_pct 0.800}
+
+test compare-high "a ratio just past 2 fails" -body {
+    set judged [gilds::compare::judge [predictions ss_hot point_ghz_4 2.01] $plain]
+    dict with judged {
+        list $verdict $misses [dict get $worst corner] [dict get $worst figure] [format %.2f [dict get $worst ratio]]
+    }
+} -result {fail 1 ss_hot point_ghz_4 2.01}
+
+test compare-low "a ratio just under 0.5 fails" -body {
+    set judged [gilds::compare::judge [predictions ff_hot m56_margin_mv 0.499] $plain]
+    dict with judged {
+        list $verdict $misses [dict get $worst corner] [dict get $worst figure] [format %.3f [dict get $worst ratio]]
+    }
+} -result {fail 1 ff_hot m56_margin_mv 0.499}
+
+test compare-inside "ratios of 1.99 and 0.503 pass" -body {
+    set high [gilds::compare::judge [predictions tt core_ma_max 1.99] $plain]
+    set low [gilds::compare::judge [predictions ss_cold vtune_1g 0.503] $plain]
+    list [dict get $high verdict] [dict get $low verdict]
+} -result {pass pass}
+
+test compare-worst "of two misses the worse is reported, in either order" -body {
+    set first [gilds::compare::judge [predictions tt fmin_ghz 2.5 ss_cold fmax_ghz 3.0] $plain]
+    set second [gilds::compare::judge [predictions tt fmin_ghz 3.0 ss_cold fmax_ghz 2.5] $plain]
+    lmap judged [list $first $second] {
+        list [dict get $judged misses] [dict get $judged worst corner] [dict get $judged worst figure] \
+            [format %.1f [dict get $judged worst ratio]]
+    }
+} -result {{2 ss_cold fmax_ghz 3.0} {2 tt fmin_ghz 3.0}}
+
+test compare-worst-low "a miss below 1 is worse than one above it that is nearer in log ratio" -body {
+    set judged [gilds::compare::judge [predictions tt push_pct 2.4 ff_hot fmax_ghz 0.4] $plain]
+    list [dict get $judged worst corner] [dict get $judged worst figure]
+} -result {ff_hot fmax_ghz}
+
+test compare-no-report "a missing report.json fails" -body {
+    set folder [write_case no_report [figures]]
+    file delete [file join $folder report.json]
+    fault $folder
+} -match glob -result "*no_report/report.json can't be read, so there is no sign-off run to compare with*"
+
+test compare-bad-report "a report.json that is not JSON or has no checks.spec fails" -body {
+    set garbled [write_case garbled_report [figures]]
+    write_text [file join $garbled report.json] "\{\"checks\": \{"
+    set partial [write_case partial_report [figures]]
+    write_text [file join $partial report.json] "{\"checks\": {\"drc\": {}}}"
+    list [string match "*garbled_report/report.json is not JSON*" [fault $garbled]] \
+        [string match "*partial_report/report.json has no checks.spec*" [fault $partial]]
+} -result {1 1}
+
+test compare-no-values "a missing values.csv fails" -body {
+    set folder [write_case no_values [figures]]
+    file delete [file join $folder spec values.csv]
+    fault $folder
+} -match glob -result "*no_values/spec/values.csv can't be read*"
+
+test compare-no-rows "a corner with no values.csv rows fails" -body {
+    fault [write_case no_rows [drop [figures] ss_hot {fmin_ghz fmax_ghz core_ma_max m56_margin_mv}]]
+} -match glob -result "*no_rows/spec/values.csv has no row tuning_low at ss_hot, so fmin_ghz at ss_hot is unknown"
+
+test compare-no-row "a corner that lacks one values.csv row fails" -body {
+    fault [write_case no_row [drop [figures] ff_hot core_ma_max]]
+} -match glob -result "*no_row/spec/values.csv has no row core_current at ff_hot, so core_ma_max at ff_hot is unknown"
+
+test compare-no-log "a corner with no tuning run.log fails" -body {
+    fault [write_case no_log [drop [figures] ff_cold $gilds::compare::logged]]
+} -match glob -result "*no_log/spec/tuning/ff_cold/run.log can't be read, so the tuning figures at ff_cold are unknown*"
+
+test compare-no-point "a run.log that lacks a point line fails" -body {
+    fault [write_case no_point [drop [figures] ss_cold point_ghz_5]]
+} -match glob -result {*no_point/spec/tuning/ss_cold/run.log has no line "point_ghz_5 = number", so point_ghz_5 at ss_cold is unknown}
+
+test compare-garbled-row "a garbled values.csv value fails, naming its line" -body {
+    set figures [figures]
+    dict set figures tt fmin_ghz 0.9x
+    set folder [write_case garbled_row $figures]
+    set message [fault $folder]
+    if {![regexp {/values\.csv:(\d+) gives fmin_ghz at tt as "0\.9x", which is not a number$} $message -> number]} {
+        error $message
+    }
+    line [file join $folder spec values.csv] $number
+} -result tuning_low,tt,0.9x,GHz,layout
+
+test compare-garbled-line "a garbled run.log value fails, naming its line" -body {
+    set figures [figures]
+    dict set figures ss_hot point_ghz_3 abc
+    set folder [write_case garbled_line $figures]
+    set message [fault $folder]
+    if {![regexp {/ss_hot/run\.log:(\d+) gives point_ghz_3 at ss_hot as "abc", which is not a number$} $message -> number]} {
+        error $message
+    }
+    line [file join $folder spec tuning ss_hot run.log] $number
+} -result "point_ghz_3 = abc"
+
+test compare-twice "a figure given twice fails, in values.csv and in run.log" -body {
+    set repeated_row [write_case twice_row [figures]]
+    set path [file join $repeated_row spec values.csv]
+    write_text $path "[read_text $path]tuning_high,ff_cold,1.4,GHz,layout\n"
+    set repeated_line [write_case twice_line [figures]]
+    set path [file join $repeated_line spec tuning tt run.log]
+    write_text $path "[read_text $path]vtune_1g = 0.8\n"
+    list [regexp {/values\.csv:23 gives fmax_ghz at ff_cold a second time, first at line 10$} [fault $repeated_row]] \
+        [regexp {/tt/run\.log:12 gives vtune_1g at tt a second time, first at line 10$} [fault $repeated_line]]
+} -result {1 1}
+
+test compare-nonpositive "a value at or below zero fails on either side" -body {
+    set figures [figures]
+    dict set figures ff_hot m56_margin_mv -12
+    set negative [fault [write_case negative_row $figures]]
+    set figures [figures]
+    dict set figures tt vtune_1g 0
+    set zero [fault [write_case zero_line $figures]]
+    catch {gilds::compare::judge [predictions ss_cold push_pct 0] $plain} predicted
+    list [regexp {/values\.csv:\d+ gives m56_margin_mv at ff_hot as -12, at or below zero} $negative] \
+        [regexp {/tt/run\.log:\d+ gives vtune_1g at tt as 0, at or below zero} $zero] \
+        $predicted
+} -result {1 1 {the prediction gives push_pct at ss_cold as 0.0, at or below zero, so no ratio can be formed}}
+
+test compare-predictions "a prediction that is missing, unknown or not a number fails" -body {
+    set short [predictions]
+    dict unset short ff_hot
+    set missing [predictions]
+    dict unset missing tt point_ghz_2
+    set unknown [predictions]
+    dict set unknown ss_hot fmid_ghz 1.0
+    set garbled [predictions]
+    dict set garbled ff_cold fmax_ghz 1.3GHz
+    lmap predictions [list $short $missing $unknown $garbled] {
+        catch {gilds::compare::judge $predictions $plain} message
+        set message
+    }
+} -result [list "the predictions give no corner ff_hot" \
+    "the predictions give no point_ghz_2 at tt" \
+    "the predictions give fmid_ghz at ss_hot, which is no figure of the comparison" \
+    {the prediction gives fmax_ghz at ff_cold as "1.3GHz", which is not a number}]
+
+test compare-table "the table has a row for each figure and a column for each corner" -body {
+    set lines [split [gilds::compare::table [dict get [gilds::compare::judge [predictions tt fmin_ghz 1.5] $plain] ratios]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 9]
+} -result [list 15 "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" "|---|---|---|---|---|---|" \
+    "| fmin_ghz | 1.05/0.7 = 1.50 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 |"]
+
+cleanupTests

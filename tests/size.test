@@ -1,0 +1,32 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+set choices [gilds::design::choices [file join $root designs pmilfd4.tcl]]
+
+proc sized_with {args} {
+    set design $::choices
+    foreach {path value} $args {
+        dict set design {*}[split $path .] $value
+    }
+    if {[catch {gilds::size::core $design} message]} {
+        return [list error $message]
+    }
+    return [list sized $message]
+}
+
+test size-snap "sides snap to the grid and a device keeps at least one finger" -body {
+    list [gilds::size::snap 4.93 0.1] [gilds::size::snap 4.96 0.1] [gilds::size::fingers 0.3 2.0] [gilds::size::fingers 15.2 2.0]
+} -result {4.9 5.0 1 8}
+
+test size-slow-end-out-of-reach "a slow-end margin that no fixed share reaches fails with the best figure" -body {
+    sized_with targets.margin_low_pct 60
+} -match glob -result {error {fixed: no length of 0.5 0.6 0.65 0.7 0.75 0.8 brings the slow end to 0.625 GHz, the best gives 0.* GHz}}
+
+test size-headroom "a fixed share that reaches the slow end only with the loads near saturation fails" -body {
+    sized_with fixed.headroom 1.5
+} -match glob -result {error {fixed: at l 0.65 the slow end reaches 0.8* GHz but the loads keep only 1.0* of the stage current in headroom}}
+
+test size-fast-end-out-of-reach "a fast-end margin that no degeneration reaches fails" -body {
+    sized_with targets.margin_high_pct 200
+} -match glob -result {error {degen: no length from 40 um down leaves the fast end at 3.000 GHz at every corner*}}
+
+cleanupTests
