@@ -16,7 +16,7 @@ set design {
     load    {w 2.5 l 0.15 nf 1}
     tail    {w 4 l 0.15 nf 2}
     inject  {w 16 l 0.5 nf 8}
-    degen   {l 7.6}
+    degen   {l 7.7}
     ctail   {w 6 l 6}
     crf2    {w 4.9 l 4.9}
     crf4    {w 8 l 8}

@@ -29,4 +29,11 @@ test size-fast-end-out-of-reach "a fast-end margin that no degeneration reaches 
     sized_with targets.margin_high_pct 200
 } -match glob -result {error {degen: no length from 40 um down leaves the fast end at 3.000 GHz at every corner*}}
 
+test size-m56-saturation "M5 and M6 closer to saturation at ss_cold than the least margin fail" -body {
+    set gilds::size::least_margin 0.2
+    set result [sized_with]
+    set gilds::size::least_margin 0.05
+    set result
+} -match glob -result {error {inject: M5 and M6 keep 1?? mV above saturation at ss_cold, under 200 mV}}
+
 cleanupTests

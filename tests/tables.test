@@ -14,11 +14,11 @@ proc refusal {name} {
     list $failed $message
 }
 
-test tables-good "a whole stand-in table loads and interpolates its linear values exactly" -body {
+test tables-good "a whole stand-in table loads, interpolates its linear values exactly and the current through its logarithm" -body {
     stand_in good
     set values [gilds::tables::at nfet tt 0.15 2 0.04 0.02]
     set gilds::tables::place ""
-    list [format %.5g [dict get $values id]] [format %.5g [dict get $values vdsat]] [format %.5g [dict get $values cgg]]
+    list [format %.3g [dict get $values id]] [format %.5g [dict get $values vdsat]] [format %.5g [dict get $values cgg]]
 } -result {1.08e-06 0.14 1.02e-15}
 
 test tables-missing "a missing table is refused with its path" -body {

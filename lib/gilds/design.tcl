@@ -78,46 +78,54 @@ proc gilds::design::read {path} {
 proc gilds::design::choices {path} {
     variable choices
     set design [evaluate $path]
-    if {[catch {dict size $design}]} {
-        error "$path: the design is not a dict"
-    }
+    entries $design $choices $path lengths
     dict for {entry names} $choices {
+        if {"nf" in $names && ![string is integer -strict [dict get $design $entry nf]]} {
+            error "$path: $entry.nf = \"[dict get $design $entry nf]\" is not a whole number"
+        }
+    }
+    return $design
+}
+
+# every entry of a schema, each field a positive number or, for the names
+# in lists, a list of them, and no key that the schema lacks
+proc gilds::design::entries {design schema where {lists {}}} {
+    if {[catch {dict size $design}]} {
+        error "$where: the design is not a dict"
+    }
+    dict for {entry names} $schema {
         if {![dict exists $design $entry]} {
-            error "$path: missing key $entry"
+            error "$where: missing key $entry"
         }
         set value [dict get $design $entry]
         if {[catch {dict size $value}]} {
-            error "$path: $entry is not a dict of [join $names {, }]"
+            error "$where: $entry is not a dict of [join $names {, }]"
         }
         foreach name $names {
             if {![dict exists $value $name]} {
-                error "$path: missing key $entry.$name"
+                error "$where: missing key $entry.$name"
             }
             set numbers [dict get $value $name]
-            if {$name ne "lengths" && [llength $numbers] != 1 || [llength $numbers] == 0} {
-                error "$path: $entry.$name = \"$numbers\" is not one positive number"
+            if {[llength $numbers] == 0 || ($name ni $lists && [llength $numbers] != 1)} {
+                error "$where: $entry.$name = \"$numbers\" is not one positive number"
             }
             foreach number $numbers {
                 if {![string is double -strict $number] || $number <= 0} {
-                    error "$path: $entry.$name = \"$number\" is not a positive number"
+                    error "$where: $entry.$name = \"$number\" is not a positive number"
                 }
-            }
-            if {$name eq "nf" && ![string is integer -strict $numbers]} {
-                error "$path: $entry.nf = \"$numbers\" is not a whole number"
             }
         }
         foreach name [dict keys $value] {
             if {$name ni $names} {
-                error "$path: unknown key $entry.$name"
+                error "$where: unknown key $entry.$name"
             }
         }
     }
     foreach entry [dict keys $design] {
-        if {![dict exists $choices $entry]} {
-            error "$path: unknown key $entry"
+        if {![dict exists $schema $entry]} {
+            error "$where: unknown key $entry"
         }
     }
-    return $design
 }
 
 proc gilds::design::evaluate {path} {
@@ -146,38 +154,7 @@ proc gilds::design::evaluate {path} {
 proc gilds::design::check {design {where design}} {
     variable fields
     variable minimum
-
-    if {[catch {dict size $design}]} {
-        error "$where: the design is not a dict"
-    }
-    dict for {entry names} $fields {
-        if {![dict exists $design $entry]} {
-            error "$where: missing key $entry"
-        }
-        set value [dict get $design $entry]
-        if {[catch {dict size $value}]} {
-            error "$where: $entry is not a dict of [join $names {, }]"
-        }
-        foreach name $names {
-            if {![dict exists $value $name]} {
-                error "$where: missing key $entry.$name"
-            }
-            set number [dict get $value $name]
-            if {![string is double -strict $number] || $number <= 0} {
-                error "$where: $entry.$name = \"$number\" is not a positive number"
-            }
-        }
-        foreach name [dict keys $value] {
-            if {$name ni $names} {
-                error "$where: unknown key $entry.$name"
-            }
-        }
-    }
-    foreach entry [dict keys $design] {
-        if {![dict exists $fields $entry]} {
-            error "$where: unknown key $entry"
-        }
-    }
+    entries $design $fields $where
 
     # device limits of the kit
     dict for {entry names} $fields {

@@ -7,6 +7,10 @@ namespace eval gilds::size {
 
     # layout grid of the derived sides and lengths, in um
     variable grid {cap 0.1 res 0.1}
+
+    # the corner and the least drain voltage above saturation of M5 and M6
+    variable saturation ss_cold
+    variable least_margin 0.05
 }
 
 proc gilds::size::snap {value step} {
@@ -41,6 +45,8 @@ proc gilds::size::vgs_at {corner choices entry target vds vsb} {
 proc gilds::size::core {choices} {
     variable corner
     variable grid
+    variable saturation
+    variable least_margin
     set targets [dict get $choices targets]
     set freq [expr {[dict get $targets fout_ghz] * 1e9}]
     set swing [dict get $targets swing_v]
@@ -122,6 +128,13 @@ proc gilds::size::core {choices} {
         set node [dict get $rest node_f]
     }
     set vsg_1g $vsg
+
+    # M5 and M6 must stay saturated where the thresholds are highest
+    set cold [dict get [gilds::tables::corners] $saturation vdd]
+    set margin [dict get [gilds::predict::ring $saturation $sized $cold [dict get $params vtune_lo]] m56_margin]
+    if {$margin < $least_margin} {
+        error "inject: M5 and M6 keep [format %.0f [expr {$margin * 1e3}]] mV above saturation at $saturation, under [format %.0f [expr {$least_margin * 1e3}]] mV"
+    }
 
     # coupling capacitors against the gates they drive, MIM squares
     set mim [dict get [gilds::tables::passive $corner] mim_um2]

@@ -440,6 +440,8 @@ proc gilds::tables::at {kind corner l wf vgs vds {vsb 0}} {
     set ng [lindex [dict get $table vgs] 2]
     set nd [lindex [dict get $table vds] 2]
     set sums [lrepeat [llength $columns] 0.0]
+    set logarithm 0.0
+    set positive 1
     foreach s $si ws $sw {
         foreach d $di wd $dw {
             set base [expr {($s * $nd + $d) * $ng}]
@@ -452,12 +454,24 @@ proc gilds::tables::at {kind corner l wf vgs vds {vsb 0}} {
                     lappend next [expr {$sum + $weight * $value}]
                 }
                 set sums $next
+                set id [lindex $row 0]
+                if {$id > 0} {
+                    set logarithm [expr {$logarithm + $weight * log($id)}]
+                } else {
+                    set positive 0
+                }
             }
         }
     }
     set result {}
     foreach name $columns value $sums {
         dict set result $name $value
+    }
+
+    # the drain current rises exponentially below threshold, and its
+    # logarithm interpolates to a tenth of the error there
+    if {$positive} {
+        dict set result id [expr {exp($logarithm)}]
     }
     return $result
 }

@@ -1,7 +1,8 @@
 # writes the stand-in tables of the table reader tests: tclsh make.tcl
 set here [file dirname [file normalize [info script]]]
 
-# values linear in the biases, which the interpolation must return exactly
+# values linear in the biases, which the interpolation must return exactly, apart
+# from the current, which is interpolated through its logarithm
 proc rows {} {
     set rows {}
     for {set d 0} {$d < 2} {incr d} {
