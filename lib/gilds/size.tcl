@@ -184,9 +184,9 @@ proc gilds::size::core {choices} {
     # degeneration: the longest that keeps the fast end above 1.0 GHz by
     # the margin at every corner
     set fast [expr {1 + [dict get $targets margin_high_pct] / 100.0}]
-    set sheet [dict get [gilds::tables::passive $corner] rhigh_sq]
-    # halve the length from 40 um until the fast end is reached; shorter
-    # still, the stage gain at the fast end falls below the square root of 2
+
+    # halve the length from 40 um until the fast end is reached, and stop
+    # where the loads saturate and the fast end is predicted not to ring
     set high 40.0
     set low ""
     for {set length $high} {$length >= 0.5} {set length [expr {$length / 2}]} {
