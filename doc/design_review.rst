@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan named eleven failing cases, a second review of the plan added two more, and the review of the revised lock measurement added six (14 to 19). Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
+The review of the plan named eleven failing cases, a second review of the plan added two more, the review of the revised lock measurement added six (14 to 19), and the table-based sizing added one (20). Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 1
      - Load gates tied to VTUNE make the load source-gate voltage follow VDD, so a 100 mV step moves the ring by far more than the lock range.
      - high
-     - The load gates hang on a diode-connected PMOS replica fed with a fixed share of IBIAS and the VTUNE transconductor current, with a MIM capacitor from that node to VDD. The extracted core still moves by 1.3 % to 2.7 % for 100 mV, above the budget of a third of the RF4 half range, because the replica current rises with VDD through the output conductance of the fixed-share and VTUNE devices.
-     - ``push_pct`` of the tuning bench at every corner; open as ``gilds:sizing`` and ``pmilfd4:spec:vdd_step``
+     - The load gates hang on a diode-connected PMOS replica fed with a fixed share of IBIAS and the VTUNE transconductor current, with a MIM capacitor from that node to VDD. The sizing predicts the pushing at every corner from the output conductance of the fixed-share, VTUNE and bias devices in its tables, and ``gilds compare`` holds the prediction to the tuning bench's figure within a factor of 2. The extracted core still moves by 1.3 % to 2.7 % for 100 mV, above the budget of a third of the RF4 half range.
+     - ``push_pct`` of the tuning bench and its prediction at every corner (step ``compare``); open as ``gilds:sizing`` and ``pmilfd4:spec:vdd_step``
    * - 2
      - A slip of a divide-by-4 moves the output by one input period, which a phase-jump count over half an output period misses.
      - high
@@ -45,8 +45,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 7
      - A doubled load width could pass both tuning rows.
      - medium
-     - Planted as ``pmos_load_double``. With twice the load conductance the stage gain falls below the square root of 2 at every VTUNE point, the ring does not oscillate and the voided sweep fails tuning_low.
-     - fault ``pmos_load_double``
+     - Planted as ``pmos_load_double``, a patch that makes the sizing double the load fingers it derives. Before the entry runs, ``gilds predict`` on the faulted sizes gives a slow end of 1.84 GHz to 2.09 GHz at every corner and a stage gain at the fast end of 0.67 to 0.96, below the square root of 2, so the row that catches it is tuning_low at all five corners. In the sign-off run the fast end stopped at every corner and the whole sweep at ss_hot and ff_hot, and tuning_low read 99 GHz at all five.
+     - fault ``pmos_load_double``; its prediction in ``doc/sizing.md``
    * - 8
      - The sign-off budget fits in 60 minutes only with both cores busy.
      - high
@@ -60,8 +60,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 10
      - Sizing for a fixed current needs far more node capacitance than the circuit has.
      - medium
-     - The stage current follows from node capacitance, swing and frequency, with the swing held inside the triode range of the loads.
-     - ``doc/sizing.md``; row ``core_current``
+     - ``gilds size`` derives the stage current from the node capacitance, swing and frequency (I = 2 pi f C V), closes the stack with M5 and M6 in saturation at ss_cold, and ``gilds predict`` states the core current at every corner, ff_cold included.
+     - ``doc/sizing.md``; row ``core_current``; ``core_ma_max`` and ``m56_margin_mv`` in step ``compare``
    * - 11
      - Six bisection steps over 30 % resolve too coarsely near the 8 % limit.
      - medium
@@ -95,8 +95,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 17
      - A factor-of-2 check on the VTUNE of lock passes a sizing with no pull model or a reversed one.
      - medium
-     - Not built: the pull will be compared as the VTUNE of lock less the VTUNE of the free-running 1.0 GHz point, failing on a wrong sign or a factor of 2.
-     - ``gilds:sizing``
+     - Partly built: ``gilds compare`` holds the free-running VTUNE of the 1.0 GHz point to a factor of 2. The pull will be compared as the VTUNE of lock less that VTUNE, failing on a wrong sign or a factor of 2, once the rf4 bench exists.
+     - tests ``compare-*``; ``gilds:sizing``
    * - 18
      - With the gate voltage of M5 and M6 held by the IBIAS diode, a quarter width cuts the injected and the ring current alike, so the lock range can fail only because the ring stops.
      - medium
@@ -107,3 +107,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
      - high
      - The states came from the kick source, not the circuit. Written as a pulse of width 0, the kick stayed at its peak for the whole run, because ngspice takes that width as the stop time. Every kick is now a current triangle of 20 ps, and from such kicks, a common-mode kick and a VDD ramp the core settles to one state at every corner and VTUNE point.
      - rows ``state_spread`` and ``state_offset`` at every corner; fault ``held_kick``; tests ``states-*``
+   * - 20
+     - Sizes derived from interpolated device tables can be off wherever the tables or their interpolation are.
+     - medium
+     - The tables are swept from the kit's combined library at every corner, and a table that is missing, cut, of another corner or garbled is refused with its file and line. One test holds the interpolated ID, gm, gds and gate capacitance of each device to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. ``gilds compare`` then holds every prediction to the extracted figure within a factor of 2 at every corner.
+     - tests ``tables-*``; step ``compare``

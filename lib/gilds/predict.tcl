@@ -42,6 +42,8 @@ proc gilds::predict::device {corner design entry vgs vds {vsb 0}} {
     set kind [dict get [gilds::design::kinds] $entry]
     set nf [dict get $size nf]
     set wf [gilds::netlist::number [expr {double([dict get $size w]) / $nf}]]
+    # the bisections probe the ends of their brackets, which can lie off
+    # the grid; the solved biases of the core lie on it
     set vgs [expr {max(0.0, min(1.8, $vgs))}]
     set vds [expr {max(0.0, min(1.8, $vds))}]
     set vsb [expr {max(0.0, $vsb)}]

@@ -65,3 +65,27 @@ The tuning deck took 151 s at tt when run alone on one core on 2026-12-24, again
 The fault `pmos_load_double` took 1,084 CPU-s against the 803 CPU-s of the clean tuning bench, and the reason was not looked into. The tuning bench carries on through every point after a dead one. The `held_kick` fault took 282 CPU-s, because the start-state bench stops at its first dead start.
 
 At 0.33 s a simulated ns the benches still to come would not fit. The rf4 and rf2 benches (800 ns at five corners each), vstep (500 ns at five corners), duty (100 ns at 25 points) and the faults that re-run rf4 come to about 120 CPU-minutes, a wall time of about an hour on two cores. Those benches must therefore be planned by count at this cost: shorter searches and windows, fewer runs in the fault entries, and a cheaper extracted netlist where its accuracy allows it.
+
+## Tables, sizing and predictions
+
+`make` sweeps the tables before it sizes the core. A table run is fifteen ngspice processes, three at each corner: the NMOS with six VSB values, nine geometries and 2,701 bias points each, the PMOS with three geometries, and the passive parts. `gilds tables` runs them side by side on the cores that `nproc` reports and then writes the tables in Tcl, which takes most of its time. Sizing and the predictions run in tclsh on one core from the tables.
+
+| step | wall time | CPU time | run |
+|---|---|---|---|
+| `gilds tables`, eight cores | 78 s | 164 s | `time tclsh bin/gilds tables`, 2026-12-24 |
+| `gilds size` | 33 s | 33 s | `time tclsh bin/gilds size`, 2026-12-24 |
+| `gilds predict` | 24 s | 23 s | `time tclsh bin/gilds predict`, 2026-12-24 |
+| `gilds compare`, the predictions included | 23 s | 22 s | `time tclsh bin/gilds compare`, 2026-12-24 |
+
+## Whole CI run on commit b6ecf5b
+
+`.ci/run` on a fresh clone with an empty HOME, 2026-12-24, on all eight cores of this machine (`signoff run -j 8`), ended with 101 passed and 0 failed in 23 min 54 s of wall time and 4,397 CPU-s (73 CPU-minutes). The sign-off parts are the times that `signoff run` printed, and the last row is the rest of the wall time.
+
+| part | wall time |
+|---|---|
+| lock, DRC, LVS, extraction | about 12 s |
+| spec (tuning, headroom and states at five corners) | 566 s |
+| faults (pmos_load_double rebuilds and re-runs tuning_low, held_kick re-runs state_spread, tail_wire_open_lvs runs LVS) | 316 s |
+| everything else: unit tests, the build with tables and sizing, the table, sizing and prediction tests, `gilds compare`, extraction and the start-up test | about 540 s |
+
+@CI2@

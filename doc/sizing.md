@@ -1,61 +1,101 @@
 # Sizing of the divider core
 
-The first sizes of `pmilfd4_core` follow from the node capacitance, the swing and the output frequency, and trial simulations then moved several sizes: throw-away decks on the schematic (not in the repository) chose the pair, load, replica and degeneration sizes, and the tuning bench on extracted scratch copies chose the fixed share. They live in one dict in `designs/pmilfd4.tcl`, which the table-based sizing will replace. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. Every measured figure below comes from the sign-off run inside `.ci/run` of 2026-12-24 on commit 9e9c012 (`signoff run signoff/pmilfd4.toml -j 2` on two cores, extracted netlists with resistance and capacitance), unless another run is named.
+`gilds size` derives every size of `pmilfd4_core` from the targets and design choices in `designs/pmilfd4.tcl` and writes them to `designs/pmilfd4.sized.tcl`, which the netlist, bench and layout writers read. It works from gm/ID tables of the two kit transistors, and `gilds predict` uses the same tables to predict the figures of the tuning and headroom benches at every corner. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. Every measured figure below comes from the sign-off run inside `.ci/run` of 2026-12-24 on commit b6ecf5b (`signoff run signoff/pmilfd4.toml`, extracted netlists with resistance and capacitance), unless another run is named.
 
-## Node capacitance and stage current
+## Device tables
 
-A four-stage ring at 1.0 GHz needs a stage delay of 125 ps. The load of one output node (o1p, for example) is estimated with the kit's gate oxide of about 8.3 fF/um² and an overlap capacitance of about 0.26 fF/um.
+`gilds tables` sweeps `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in ngspice at each corner of the limits file, loaded from the process section of the kit's combined `sky130.lib.spice` at the corner's temperature. Each length and finger width that the design file lists is one device of one finger, whose diffusion strips are whole, as the netlist writer draws the end strips. The grid runs over VGS and VDS from 0 V to 1.8 V in steps of 25 mV and 50 mV and, for the NMOS, over VSB from 0 V to 1.25 V in steps of 0.25 V. The PMOS table has no VSB axis, because every PMOS of the core has its source and body on VDD. The table stores the drain current, gm, gds, gmb and the gate, gate-drain, gate-source, drain-junction and source-junction capacitances per um of width, and the threshold and saturation voltages. The gate capacitances include the overlap parts (`cgso`, `cgdo`, `cgbo`), which the BSIM4 `cgg` leaves out. A third file a corner holds the sheet resistance of the two poly resistors (read on a 10 um body, ends included) and the MIM capacitance per um², from the combined library's resistor and capacitor section of that corner (hh at ss, ll at ff).
 
-| part | estimate |
-|---|---|
-| gate of the next pair device, 16 um by 0.15 um, two thirds of the oxide capacitance | 13 fF |
-| gate-drain overlap of the next pair device, doubled by the Miller effect | 8 fF |
-| drain junctions of the own pair device, four inner strips | 3 fF |
-| drain and overlap of the PMOS load | 1.5 fF |
-| dummy load (stage 4: the bench's copy of it), 1 um by 0.15 um | 1.7 fF |
-| wiring | 10 fF |
-| total | 37 fF |
+Values between grid points are Lagrange interpolated on four points in VGS, VDS and VSB. At tt and VTUNE 0.3 V the predicted operating point of the core met that of the headroom bench on the schematic (`signoff sim signoff/pmilfd4.toml headroom --corner tt --schematic`) within 0.1 mV on sa, t1 and vlg and within 0.1 uA on the core current. At VTUNE 1.5 V the prediction put vlg 3.4 mV low and the current 0.7 uA high, because the degeneration resistance is scaled from a 10 um body and its end resistance with it. The test `tables-*` holds ID, gm, gds and the gate capacitance to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. A save of the device parameters must follow each `reset` in the sweep deck, because ngspice drops it otherwise and repeats one point down the whole sweep.
 
-The parasitic capacitors that `signoff extract signoff/pmilfd4.toml pmilfd4_core` writes add up to 10.8 fF on o1p and 14.4 fF on O4P, which bears out the wiring line.
+## Sizing
 
-With an RC stage delay of 0.69 R C, 125 ps at 37 fF needs a load resistance of about 4.8 kOhm at the 1 GHz point. The PMOS loads must stay in triode over the whole swing, so the swing on each side must stay below the overdrive of the loads, about 0.45 V at the 1 GHz point. That sets the stage current at no more than 0.45 V / 4.8 kOhm = 94 uA, and 0.1 mA is taken. The plan's estimate of 0.15 mA a stage at 0.6 V would drive the loads into saturation at the slow end of VTUNE. There the ring falls into a mode with nearly rail-to-rail outputs, collapsed tail nodes and a frequency under 0.45 GHz, which a trial with a narrower fixed share (1.5 um fingers) showed at three corners.
+The ring is sized at tt with nominal VDD, and the tuning span is then placed against all five corners. The choices of the design file are the lengths and finger widths, the gm/ID of the pair and the tail devices, the headroom of the loads, the finger counts of the bias devices, the capacitor ratios and the high-pass corner of the gate bias.
 
-The current comes from M5 and M6, each four times the IBIAS diode (eight fingers of 2 um against two, both 0.5 um long), so each carries about 0.19 mA for two stages, 95 uA a stage at tt. The pair devices are 16 um wide (eight fingers of 2 um) at the shortest length. At 50 uA a side they work in moderate inversion with a gm/ID of about 15 /V, so gm is about 0.75 mS and the stage gain at the 1 GHz point is about 3.6, well above the square root of 2 that four stages need. At the fast end of VTUNE the load resistance falls by about a third and the gain to about 2.5. The differential amplitude of O4P against O4N falls from 0.42 V to 0.21 V over the span at tt.
+| target | value | use |
+|---|---|---|
+| output frequency | 1.0 GHz | stage delay 125 ps |
+| swing | 0.34 V | stage current times load resistance at the 1 GHz point |
+| wiring | 12 fF | a node, between the 10.8 fF of o1p and the 14.4 fF of O4P that extraction gives |
+| margin of the slow end | 18 % | predicted fmin at most 1 / 1.18 GHz at every corner |
+| margin of the fast end | 45 % | predicted fmax at least 1.45 GHz at every corner |
 
-## Loads, replica and tuning
+A ring of four single-pole stages oscillates where each stage turns the phase by 45 degrees, at ω = tan(45°) / (R C) = 1 / (R C), and needs a stage gain of at least 1 / cos(45°), the square root of 2 (Design of Analog CMOS Integrated Circuits, chapter Oscillators, section Ring Oscillators). R is the small-signal resistance of one output (the load's triode gds and the pair's gds), and C the capacitance of that output node. The sizing iterates six times on C:
+
+1. The stage current is I = 2 π f C V (0.34 V swing) and the resistance R = 1 / (2 π f C).
+2. M5 and M6 each carry two stages and mirror the IBIAS diode at its length and finger width, so their fingers are 2 I / IBIAS times the diode's two, rounded.
+3. The tail devices M1 to M4 and the pair take the width that gives their chosen gm/ID at their bias from the previous pass (Systematic Design of Analog CMOS Circuits, the chapter on basic sizing with lookup tables). The pair carries I / 2 a side with VDS = VGS at rest and VSB at the tail node.
+4. The load must give R with the pair, and its saturation current at the same VSG must exceed the stage current by the chosen headroom (1.33). At a fixed headroom the load conductance peaks at a low VSG, and the branch above the peak is taken, which keeps the most overdrive. The width is rounded to whole fingers of 2.5 um.
+5. C is the next pair's gate capacitance with its gate-drain part Miller-doubled, the own pair's gate-drain part doubled, the drain junctions (the inner strips of a row of fingers count half), the load's drain junction and gate-drain part, the dummy gate and the wiring.
+
+The coupling capacitors follow from the gates that they drive: ctail and crf2 at 15 and 10 times the gate capacitance of a tail device, crf4 at 2.5 times that of M5, and cload at 5 times the eight load gates and the replica. Their sides snap to 0.1 um. The gate bias resistors put the high-pass corner of the tail-ring coupling (ctail and the tail gate) at 27 MHz, and their length snaps to 0.1 um.
+
+The tuning span is placed last, with every figure predicted at all five corners. The fixed share mirrors IBIAS with two fingers of 2 um, and its length is the shortest of the listed lengths that brings the slow end (VTUNE 0.3 V) to 1 / 1.18 GHz or below at every corner, provided that the loads can still carry 1.05 times the stage current there. The degeneration resistor is then the longest that keeps the fast end (VTUNE 1.5 V) at 1.45 GHz or above at every corner, found by halving from 40 um, bisecting and rounding down to 0.1 um. The two margins are larger than the 10 % that the design must keep after extraction. On this design the predictions read the slow end 4 % to 8 % low at the slow corners and the fast end 13 % to 29 % high (the ratio table below), and the margins cover that. The next longer fixed share (0.7 um) would lower the slow end by another 5 %, but the loads would then keep only 1.03 times the stage current at ff_hot, under the 1.05 chosen.
+
+Sizing takes about 35 s on one core, most of it in the predictions of the last two steps.
+
+## Sized core
 
 | device | size | role |
 |---|---|---|
-| load | 2.5 um / 0.15 um | triode load, two a stage |
-| replica | 1 um / 0.15 um | diode on VDD that sets the load gate voltage vlg |
-| fixed | 2 x 2 um / 0.6 um | fixed share of IBIAS into the replica, 46 uA at tt |
+| pair | 8 x 2 um / 0.15 um | differential pair of each stage |
+| load | 1 x 2.5 um / 0.15 um | triode load, two a stage |
+| tail | 2 x 2 um / 0.15 um | M1 to M4, the 2f ring |
+| inject | 8 x 2 um / 0.5 um | M5 and M6, 4 times the IBIAS diode |
+| replica | 1 x 1 um / 0.15 um | diode on VDD that sets the load gate voltage vlg |
+| fixed | 2 x 2 um / 0.65 um | fixed share of IBIAS into the replica |
 | tune | 2 x 2 um / 0.5 um | VTUNE transconductor |
-| degen | high-resistance poly, 0.35 um by 10 um | degeneration, 325 Ohm/sq, about 9.3 kOhm |
-| cload | MIM 8 um by 8 um, about 130 fF | holds vlg to VDD during a fast step |
+| degen | 0.35 um by 7.6 um, high-resistance poly | degeneration of the tune device |
+| ctail, crf2, crf4, cload | MIM 6 um, 4.9 um, 8 um and 8 um square | tail-ring coupling, RF2 and RF4 coupling, vlg to VDD |
+| rgate | 0.35 um by 10.1 um, extra-high-resistance poly | gate bias of M1 to M6 |
 
-The load is 2.5 times the replica, so at the slow end (the fixed share alone, VTUNE below the threshold of the tune device) the loads could carry about 115 uA in saturation against the 95 uA stage current, and they stay in triode. The fixed share is 0.6 um long against the 0.5 um of the IBIAS diode, which cuts it to 46 uA at tt (an operating point of the schematic, read with `print @m.xdut.xfixed_1...[id]` added to the headroom deck). With the share 0.5 um long (49 uA), `signoff sim signoff/pmilfd4.toml tuning` on commit 4ab8a00 put fmin at 0.98 GHz at ss_cold, too close to the limit. The same command on a scratch copy with the share in 1.5 um fingers pushed tt, ss_cold and ff_cold into the saturated-load mode described above, and their sweeps were void.
+Against the first hand sizes the fixed share is 0.65 um long instead of 0.6 um and the degeneration 7.6 um instead of 10 um, which moves the slow end down and holds the fast end. The other sizes came out as the hand sizes, or within 0.1 um of a capacitor side or resistor length.
 
-The tune device starts to conduct near VTUNE = 0.6 V. Its current could reach (1.5 V - 0.75 V) / 9.3 kOhm, about 80 uA, but near the top of the span vlg falls to about 0.44 V, the tune device enters triode and the current levels off at 36 uA (tt, schematic, same reading). The tuning curve is therefore flat below 0.6 V and above 1.3 V. The extracted core meets both tuning rows at every corner:
+## Predictions against the extracted core
+
+`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner. The tuning bench prints each point as `point_ghz_K` for it. In the run named above every prediction was within a factor of 1.3:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| point_ghz_0 | 0.757/0.805 = 0.94 | 0.818/0.887 = 0.92 | 0.807/0.838 = 0.96 | 0.633/0.501 = 1.26 | 0.772/0.772 = 1.00 |
+| point_ghz_1 | 0.761/0.81 = 0.94 | 0.818/0.887 = 0.92 | 0.817/0.847 = 0.97 | 0.634/0.503 = 1.26 | 0.792/0.796 = 1.00 |
+| point_ghz_2 | 0.868/0.927 = 0.94 | 0.865/0.94 = 0.92 | 0.915/0.923 = 0.99 | 0.748/0.753 = 0.99 | 0.942/0.93 = 1.01 |
+| point_ghz_3 | 1.13/1.12 = 1.00 | 1.11/1.14 = 0.97 | 1.1/1.04 = 1.06 | 1.15/1.18 = 0.97 | 1.19/1.09 = 1.09 |
+| point_ghz_4 | 1.4/1.27 = 1.10 | 1.38/1.29 = 1.07 | 1.28/1.13 = 1.13 | 1.55/1.42 = 1.09 | 1.44/1.22 = 1.18 |
+| point_ghz_5 | 1.57/1.34 = 1.17 | 1.49/1.33 = 1.12 | 1.41/1.19 = 1.19 | 1.79/1.52 = 1.18 | 1.64/1.3 = 1.26 |
+| point_ghz_6 | 1.62/1.36 = 1.19 | 1.51/1.34 = 1.13 | 1.45/1.2 = 1.21 | 1.85/1.54 = 1.20 | 1.72/1.33 = 1.29 |
+| fmin_ghz | 0.757/0.805 = 0.94 | 0.818/0.887 = 0.92 | 0.807/0.838 = 0.96 | 0.633/0.501 = 1.26 | 0.772/0.772 = 1.00 |
+| fmax_ghz | 1.62/1.36 = 1.19 | 1.51/1.34 = 1.13 | 1.45/1.2 = 1.21 | 1.85/1.54 = 1.20 | 1.72/1.33 = 1.29 |
+| core_ma_max | 0.55/0.547 = 1.00 | 0.527/0.526 = 1.00 | 0.542/0.54 = 1.00 | 0.553/0.551 = 1.00 | 0.569/0.565 = 1.01 |
+| m56_margin_mv | 223/209 = 1.07 | 169/157 = 1.07 | 226/205 = 1.10 | 199/192 = 1.04 | 269/250 = 1.08 |
+| vtune_1g | 0.801/0.774 = 1.04 | 0.81/0.76 = 1.07 | 0.794/0.836 = 0.95 | 0.826/0.815 = 1.01 | 0.747/0.79 = 0.95 |
+| push_pct | 1.5/1.78 = 0.84 | 2.28/2.7 = 0.85 | 1.16/1.56 = 0.74 | 2.1/2.27 = 0.93 | 1.02/1.3 = 0.79 |
+
+Each cell reads predicted/extracted = ratio. The worst is the pushing at ss_hot, 0.74.
+
+The predictions miss in two ways. The fast end reads 13 % to 29 % high, where the stage gain falls to 1.4 to 2.1 and the amplitude to 0.15 V to 0.21 V, and the slow end of ff_cold reads 26 % high. There the stage gain is 5.4, the outputs swing 0.70 V (against 0.41 V to 0.46 V at the other corners) and the ring runs slower than a small-signal ring. Both come from the large-signal shape of the waveform, which the linear model leaves out. The predicted stage gain at the fast end of ff_hot is 1.41, just at the square root of 2, while the extracted core rings there at 1.34 GHz. The prediction therefore does not apply the gain condition to its frequencies and reports the gain instead.
+
+## Tuning
 
 | corner | fmin GHz | fmax GHz | VTUNE at 1 GHz V | core current mA | pushing % for 100 mV |
 |---|---|---|---|---|---|
-| tt | 0.863 | 1.329 | 0.754 | 0.543 | 1.80 |
-| ss_cold | 0.930 | 1.313 | 0.734 | 0.524 | 2.69 |
-| ss_hot | 0.873 | 1.180 | 0.828 | 0.537 | 1.57 |
-| ff_cold | 0.606 | 1.493 | 0.804 | 0.546 | 2.34 |
-| ff_hot | 0.824 | 1.298 | 0.783 | 0.560 | 1.31 |
+| tt | 0.805 | 1.362 | 0.774 | 0.547 | 1.78 |
+| ss_cold | 0.887 | 1.342 | 0.760 | 0.526 | 2.70 |
+| ss_hot | 0.838 | 1.204 | 0.836 | 0.540 | 1.56 |
+| ff_cold | 0.501 | 1.538 | 0.815 | 0.551 | 2.27 |
+| ff_hot | 0.772 | 1.334 | 0.790 | 0.565 | 1.30 |
 
-The margins are 7 % on tuning_low at ss_cold and 18 % on tuning_high at ss_hot. The core current at ff_cold at the fast end of VTUNE is 0.546 mA, and the highest at any corner is 0.560 mA (ff_hot), against the 2.5 mA limit.
+The margins are 11.3 % on tuning_low at ss_cold and 20.4 % on tuning_high at ss_hot, against 7 % and 18 % of the hand sizes. The core current is at most 0.565 mA (ff_hot), against the 2.5 mA limit. At the slow end of ff_cold the ring runs at 0.50 GHz with a differential amplitude of 0.70 V, against 0.41 V to 0.46 V at the slow end of the other corners. The stage gain there is 5.4 and the pair steers its whole current, and the states bench finds one state at that point. The amplitude is above the 0.2 V to 0.42 V that the plan gives the shifter, which must accept it.
 
 ## Supply pushing
 
-The plan asks for pushing below a third of the RF4 half range, about 1.3 % for an 8 % lock range. The extracted core moves by 1.3 % to 2.7 % for 100 mV, so this is not met yet. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The fix belongs to the table-based sizing and stands open under `gilds:sizing`.
+The plan asks for pushing below a third of the RF4 half range, about 1.3 % for an 8 % lock range. The extracted core moves by 1.3 % to 2.7 % for 100 mV, so this is not met yet. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.2 % for the present sizes (the ratio table above) but does not size against the pushing yet, and the budget stays open under `gilds:sizing`.
 
 ## Tail ring and headroom
 
-The gates of M1 to M4 are coupled from the tail nodes by 6 um by 6 um MIM capacitors (about 72 fF) and biased through 0.35 um by 10 um high-resistance poly (about 57 kOhm) from vb2. vb2 is the gate of the diode `gbias` (1 um / 1.5 um), fed with about 40 uA by a PMOS mirror of an IBIAS copy. The source node of each tail pair is vb2 less the gate-source voltage of M1, which leaves M5 and M6 in saturation.
+The gates of M1 to M4 are coupled from the tail nodes by 6 um by 6 um MIM capacitors (about 75 fF at tt) and biased through 0.35 um by 10.1 um extra-high-resistance poly (about 74 kOhm at tt) from vb2. vb2 is the gate of the diode `gbias` (1 um / 1.5 um), fed with about 40 uA by a PMOS mirror of an IBIAS copy. The source node of each tail pair is vb2 less the gate-source voltage of M1, which leaves M5 and M6 in saturation.
 
-At ss_cold, where the thresholds are highest, the headroom bench gives at rest the tail node t1 at 0.75 V, sa at 0.32 V and vb2 at 1.31 V, with the outputs at about 1.6 V. The drain of M5 sits 158 mV above its saturation voltage (the row `m56_saturation` asks for 50 mV), and M1 to M4 keep at least 316 mV. The least margin of M5 and M6 at any corner is the 158 mV at ss_cold. The tail ring devices have the least margin at ss_hot, 168 mV.
+At ss_cold, where the thresholds are highest, the headroom bench gives at rest the tail node t1 at 0.74 V, sa at 0.32 V and vb2 at 1.31 V. The drain of M5 sits 157 mV above its saturation voltage (the row `m56_saturation` asks for 50 mV), and M1 to M4 keep at least 311 mV. The least margin of M5 and M6 at any corner is the 157 mV at ss_cold, and the tail ring devices have the least margin at ss_hot, 161 mV. The sizing predicts 169 mV for M5 and M6 at ss_cold.
 
 ## Order of the tail-ring connections
 
@@ -84,13 +124,13 @@ Every kick is a current triangle 20 ps wide. A kicked run lasts 40 ns and is rea
 
 | corner | spread % | at VTUNE V | largest offset mV |
 |---|---|---|---|
-| tt | 0.023 | 0.3 | 0.68 |
-| ss_cold | 0.031 | 0.9 | 0.69 |
-| ss_hot | 0.040 | 0.3 | 0.33 |
-| ff_cold | 0.234 | 0.3 | 2.60 |
-| ff_hot | 0.009 | 0.9 | 0.34 |
+| tt | 0.008 | 0.3 | 1.08 |
+| ss_cold | 0.028 | 1.5 | 0.92 |
+| ss_hot | 0.051 | 0.3 | 0.42 |
+| ff_cold | 0.216 | 0.3 | 2.49 |
+| ff_hot | 0.011 | 0.3 | 0.36 |
 
-At ff_cold and VTUNE 0.3 V the kicked runs are still settling when they are read: they give 0.6220 GHz and the ramped run 0.6206 GHz. Runs of 200 ns at a 10 ps step, outside the bench, settled the 2 aC start at 0.6168 GHz and the VDD ramp at 0.6167 GHz, so most of the 0.23 % is the settling of the kicked runs. The 2.6 mV offset at the same point is the same for all seven starts and comes from the extracted layout. The schematic at tt (`signoff sim signoff/pmilfd4.toml states --corner tt --schematic`) gives a spread of 0.089 % and an offset of 0.16 mV.
+At ff_cold and VTUNE 0.3 V the kicked runs are still settling when they are read. On the hand sizes (the sign-off run of commit 9e9c012, spread 0.234 %) they gave 0.6220 GHz and the ramped run 0.6206 GHz, while runs of 200 ns at a 10 ps step, outside the bench, settled the 2 aC start at 0.6168 GHz and the VDD ramp at 0.6167 GHz, so most of the spread there is the settling of the kicked runs. The offset at the same point is 2.45 mV to 2.49 mV for all seven starts and comes from the extracted layout. On the hand sizes the schematic at tt (`signoff sim signoff/pmilfd4.toml states --corner tt --schematic`) gave a spread of 0.089 % and an offset of 0.16 mV.
 
 ### The seeming states
 
@@ -113,4 +153,14 @@ The kit's ngspice start-up file (`libs.tech/ngspice/spinit`) sets `ngbehavior=hs
 
 ## Predicted catch of the load-doubling fault
 
-The fault `pmos_load_double` doubles the load width. At a fixed replica current that doubles the load conductance. The resistance halves, and so do the swing and the stage gain: from about 3.6 to 1.8 at the 1 GHz point and from about 2.5 to 1.25 at the fast end, below the square root of 2. The fast end of VTUNE then no longer oscillates at any corner, the sweep is void, and tuning_low reads the failing value 99 GHz at all five corners. Were the ring to keep running, the frequency would rise by about the factor 1.6 that halving R gives against the unchanged capacitance, and fmin would pass 1.0 GHz at every corner as well, since the highest fmin is 0.93 GHz. The plan had expected the fault to be caught only at the fast corners through a raised fmin. The fault run inside the sign-off run bore out both effects: the slow end of VTUNE ran at 1.29 GHz (ss_hot) to 1.47 GHz (ss_cold), and between two (ss_cold, ff_cold) and five (ff_hot) of the seven points died, so tuning_low read 99 GHz at all five corners.
+The fault `pmos_load_double` is a patch that makes `gilds size` double the finger count of the loads after it has sized them, so the loads are 2 x 2.5 um and every other size stays. Before the entry was planted, `gilds predict` on the sizes of a copy with the patch applied gave:
+
+| corner | slow end GHz | fast end GHz | stage gain, slow end | stage gain, fast end |
+|---|---|---|---|---|
+| tt | 1.924 | 3.391 | 1.51 | 0.85 |
+| ss_cold | 2.094 | 3.226 | 1.49 | 0.96 |
+| ss_hot | 1.915 | 3.041 | 1.27 | 0.79 |
+| ff_cold | 1.844 | 3.903 | 1.83 | 0.86 |
+| ff_hot | 1.843 | 3.587 | 1.31 | 0.67 |
+
+The doubled conductance halves R against an unchanged C, so a ring that still runs does so at about twice the frequency, and the slow end lies above 1.0 GHz at every corner. The stage gain at the fast end falls below the square root of 2 at every corner and at the slow end at ss_hot and ff_hot too, so the fast end is predicted to stop. Either way tuning_low fails at all five corners, through a void sweep (99 GHz) where a point stops and through an fmin above 1.0 GHz elsewhere. The fault run inside the sign-off run bore this out. The fast end stopped at every corner: points 3 to 6 at tt and ss_cold, 4 to 6 at ff_cold, and all seven at ss_hot and ff_hot, the two corners where the predicted gain at the slow end is under the square root of 2 as well. Where the slow end still ran it gave 1.52 GHz (tt), 1.61 GHz (ss_cold) and 1.58 GHz (ff_cold), 16 % to 30 % under the prediction, and tuning_low read the failing value 99 GHz at all five corners.
