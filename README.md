@@ -15,7 +15,7 @@ The gm/ID tables are built into `build/tables/sky130/CORNER/` by `make` and are 
 
 ## Tools
 
-Tcl 8.6 (tclsh with tcltest, and tcllib for its JSON and CSV readers), ngspice, Magic 8.3 with the SKY130 technology of `$PDK_ROOT/sky130A`, netgen, GNU make and patch. The project's own ngspice runs copy the kit's start-up file `libs.tech/ngspice/spinit` into their run folder as `.spiceinit`, so that they read the models in the same compatibility mode as the sign-off runs. The project also needs `signoff`, the sign-off tool that judges what the project builds (DRC, LVS, extraction, the specification table over corners and the planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`.
+Tcl 8.6 (tclsh with tcltest, and tcllib for its JSON and CSV readers), ngspice, Magic 8.3 with the SKY130 technology of `$PDK_ROOT/sky130A`, netgen, GNU make 4.3 or later (for its grouped targets) and patch. The project's own ngspice runs copy the kit's start-up file `libs.tech/ngspice/spinit` into their run folder as `.spiceinit`, so that they read the models in the same compatibility mode as the sign-off runs. The project also needs `signoff`, the sign-off tool that judges what the project builds (DRC, LVS, extraction, the specification table over corners and the planted faults). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`.
 
 ## Layout of the repository
 

@@ -88,4 +88,15 @@ At 0.33 s a simulated ns the benches still to come would not fit. The rf4 and rf
 | faults (pmos_load_double rebuilds and re-runs tuning_low, held_kick re-runs state_spread, tail_wire_open_lvs runs LVS) | 316 s |
 | everything else: unit tests, the build with tables and sizing, the table, sizing and prediction tests, `gilds compare`, extraction and the start-up test | about 540 s |
 
-@CI2@
+## Whole CI run on two cores, commit ac0f4d9
+
+The same `.ci/run` under `taskset -c 0,1` (`signoff run -j 2`) on commit ac0f4d9, which changes only documents and one comment against b6ecf5b, ended with 101 passed and 0 failed in 44 min 12 s of wall time and 4,213 CPU-s, the same figures and ratio table as the run above.
+
+| part | wall time |
+|---|---|
+| lock, DRC, LVS, extraction | about 12 s |
+| spec (tuning, headroom and states at five corners) | 1,424 s |
+| faults | 616 s |
+| everything else: unit tests, the build with tables and sizing, the table, sizing and prediction tests, `gilds compare`, extraction and the start-up test | about 600 s |
+
+Against the 36 min 42 s of commit 9e9c012 on two cores, the tables, the sizing and their tests add about 5 minutes, and the spec part took 143 s longer. The run leaves about 16 minutes of the hour for the rf4, rf2, vstep and duty benches, which need more by the estimate above, so their levers (the 20 ps step and `alter` on the sources) remain the first work of the rf4 bench.

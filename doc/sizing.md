@@ -6,7 +6,7 @@
 
 `gilds tables` sweeps `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in ngspice at each corner of the limits file, loaded from the process section of the kit's combined `sky130.lib.spice` at the corner's temperature. Each length and finger width that the design file lists is one device of one finger, whose diffusion strips are whole, as the netlist writer draws the end strips. The grid runs over VGS and VDS from 0 V to 1.8 V in steps of 25 mV and 50 mV and, for the NMOS, over VSB from 0 V to 1.25 V in steps of 0.25 V. The PMOS table has no VSB axis, because every PMOS of the core has its source and body on VDD. The table stores the drain current, gm, gds, gmb and the gate, gate-drain, gate-source, drain-junction and source-junction capacitances per um of width, and the threshold and saturation voltages. The gate capacitances include the overlap parts (`cgso`, `cgdo`, `cgbo`), which the BSIM4 `cgg` leaves out. A third file a corner holds the sheet resistance of the two poly resistors (read on a 10 um body, ends included) and the MIM capacitance per um², from the combined library's resistor and capacitor section of that corner (hh at ss, ll at ff).
 
-Values between grid points are Lagrange interpolated on four points in VGS, VDS and VSB. At tt and VTUNE 0.3 V the predicted operating point of the core met that of the headroom bench on the schematic (`signoff sim signoff/pmilfd4.toml headroom --corner tt --schematic`) within 0.1 mV on sa, t1 and vlg and within 0.1 uA on the core current. At VTUNE 1.5 V the prediction put vlg 3.4 mV low and the current 0.7 uA high, because the degeneration resistance is scaled from a 10 um body and its end resistance with it. The test `tables-*` holds ID, gm, gds and the gate capacitance to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. A save of the device parameters must follow each `reset` in the sweep deck, because ngspice drops it otherwise and repeats one point down the whole sweep.
+Values between grid points are Lagrange interpolated on four points in VGS, VDS and VSB. At tt and VTUNE 0.3 V the predicted operating point of the core met that of the headroom bench on the schematic (`signoff sim signoff/pmilfd4.toml headroom --corner tt --schematic`) within 0.1 mV on sa, t1 and vlg and within 0.1 uA on the core current. At VTUNE 1.5 V the prediction put vlg 3.2 mV low and the current 0.7 uA high, because the degeneration resistance is scaled from a 10 um body with its ends, which makes the 7.7 um resistor 8.40 kOhm against the 8.62 kOhm of an operating point of the kit's model. The test `tables-*` holds ID, gm, gds and the gate capacitance to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. All sixteen came within 0.04 % once the drain current was interpolated through its logarithm. Interpolated directly, the NMOS current at ss_cold (VGS 0.83 V, near threshold) was 1.1 % low. A save of the device parameters must follow each `reset` in the sweep deck, because ngspice drops it otherwise and repeats one point down the whole sweep.
 
 ## Sizing
 
@@ -16,7 +16,7 @@ The ring is sized at tt with nominal VDD, and the tuning span is then placed aga
 |---|---|---|
 | output frequency | 1.0 GHz | stage delay 125 ps |
 | swing | 0.34 V | stage current times load resistance at the 1 GHz point |
-| wiring | 12 fF | a node, between the 10.8 fF of o1p and the 14.4 fF of O4P that extraction gives |
+| wiring | 12 fF | a node, between the 10.8 fF of o1p and the 14.4 fF of O4P that extraction gave on the hand sizes |
 | margin of the slow end | 18 % | predicted fmin at most 1 / 1.18 GHz at every corner |
 | margin of the fast end | 45 % | predicted fmax at least 1.45 GHz at every corner |
 
@@ -45,15 +45,15 @@ Sizing takes about 35 s on one core, most of it in the predictions of the last t
 | replica | 1 x 1 um / 0.15 um | diode on VDD that sets the load gate voltage vlg |
 | fixed | 2 x 2 um / 0.65 um | fixed share of IBIAS into the replica |
 | tune | 2 x 2 um / 0.5 um | VTUNE transconductor |
-| degen | 0.35 um by 7.6 um, high-resistance poly | degeneration of the tune device |
+| degen | 0.35 um by 7.7 um, high-resistance poly | degeneration of the tune device |
 | ctail, crf2, crf4, cload | MIM 6 um, 4.9 um, 8 um and 8 um square | tail-ring coupling, RF2 and RF4 coupling, vlg to VDD |
 | rgate | 0.35 um by 10.1 um, extra-high-resistance poly | gate bias of M1 to M6 |
 
-Against the first hand sizes the fixed share is 0.65 um long instead of 0.6 um and the degeneration 7.6 um instead of 10 um, which moves the slow end down and holds the fast end. The other sizes came out as the hand sizes, or within 0.1 um of a capacitor side or resistor length.
+Against the first hand sizes the fixed share is 0.65 um long instead of 0.6 um and the degeneration 7.7 um instead of 10 um, which moves the slow end down and holds the fast end. The other sizes came out as the hand sizes, or within 0.1 um of a capacitor side or resistor length.
 
 ## Predictions against the extracted core
 
-`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner. The tuning bench prints each point as `point_ghz_K` for it. In the run named above every prediction was within a factor of 1.3:
+`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner. The tuning bench prints each point as `point_ghz_K` for it. In the run named above every prediction was within a factor of 1.35:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The margins are 11.3 % on tuning_low at ss_cold and 20.4 % on tuning_high at ss_
 
 ## Supply pushing
 
-The plan asks for pushing below a third of the RF4 half range, about 1.3 % for an 8 % lock range. The extracted core moves by 1.3 % to 2.7 % for 100 mV, so this is not met yet. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.2 % for the present sizes (the ratio table above) but does not size against the pushing yet, and the budget stays open under `gilds:sizing`.
+The plan asks for pushing below a third of the RF4 half range, about 1.3 % for an 8 % lock range. The extracted core moves by 1.3 % to 2.7 % for 100 mV, so this is not met yet. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.3 % for the present sizes (the ratio table above) but does not size against the pushing yet, and the budget stays open under `gilds:sizing`.
 
 ## Tail ring and headroom
 
