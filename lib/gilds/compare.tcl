@@ -23,12 +23,7 @@ namespace eval gilds::compare {
 }
 
 proc gilds::compare::corners {} {
-    set text [gilds::sim::read_text [file join $::gilds::root signoff pmilfd4.limits.toml]]
-    set names {}
-    foreach {match name} [regexp -all -inline {\[\[corner\]\]\s+name\s*=\s*"([^"]+)"} $text] {
-        lappend names $name
-    }
-    return $names
+    dict keys [gilds::tables::corners]
 }
 
 # a value that a ratio can be formed from, or an error naming where it

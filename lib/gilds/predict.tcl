@@ -79,11 +79,6 @@ proc gilds::predict::resistance {corner design entry} {
     expr {$sheet * [dict get $design $entry l] / 0.35}
 }
 
-proc gilds::predict::capacitance {corner design entry} {
-    set size [dict get $design $entry]
-    expr {[dict get [gilds::tables::passive $corner] mim_um2] * [dict get $size w] * [dict get $size l]}
-}
-
 # operating point of the bias branches, which VTUNE does not move
 proc gilds::predict::bias {corner design vdd ibias} {
     lassign [solve {expr {[current $corner $design bias $x $x] - $ibias}} 0.2 1.8] vgs_bias

@@ -26,7 +26,7 @@ A ring of four single-pole stages oscillates where each stage turns the phase by
 2. M5 and M6 each carry two stages and mirror the IBIAS diode at its length and finger width, so their fingers are 2 I / IBIAS times the diode's two, rounded.
 3. The tail devices M1 to M4 and the pair take the width that gives their chosen gm/ID at their bias from the previous pass (Systematic Design of Analog CMOS Circuits, the chapter on basic sizing with lookup tables). The pair carries I / 2 a side with VDS = VGS at rest and VSB at the tail node.
 4. The load must give R with the pair, and its saturation current at the same VSG must exceed the stage current by the chosen headroom (1.33). At a fixed headroom the load conductance peaks at a low VSG, and the branch above the peak is taken, which keeps the most overdrive. The width is rounded to whole fingers of 2.5 um.
-5. C is the next pair's gate capacitance with its gate-drain part Miller-doubled, the own pair's gate-drain part doubled, the drain junctions (the inner strips of a row of fingers count half), the load's drain junction and gate-drain part, the dummy gate and the wiring.
+5. C is the next pair's gate capacitance with its gate-drain part Miller-doubled, the own pair's gate-drain part doubled, the drain junctions (the inner strips of a row of fingers should count half, as the netlist writer gives them, but `gilds::predict::drain_share` halves them a second time, so the pair's junctions count at a quarter and C is 1.6 fF low at tt, about 3 %), the load's drain junction and gate-drain part, the dummy gate and the wiring.
 
 The coupling capacitors follow from the gates that they drive: ctail and crf2 at 15 and 10 times the gate capacitance of a tail device, crf4 at 2.5 times that of M5, and cload at 5 times the eight load gates and the replica. Their sides snap to 0.1 um. The gate bias resistors put the high-pass corner of the tail-ring coupling (ctail and the tail gate) at 27 MHz, and their length snaps to 0.1 um.
 
