@@ -4,13 +4,20 @@ set cases [file join $root build tests compare]
 file delete -force $cases
 set corners [gilds::compare::corners]
 
-# sign-off figures of the stand-in runs, the same at every corner
+# sign-off figures of the stand-in runs, the same at every corner, and the
+# predictions that meet them, with the pull in place of the VTUNE of lock
 set base {
     point_ghz_0 0.7 point_ghz_1 0.8 point_ghz_2 0.9 point_ghz_3 1.0
     point_ghz_4 1.1 point_ghz_5 1.2 point_ghz_6 1.3
     fmin_ghz 0.7 fmax_ghz 1.3 core_ma_max 0.55 m56_margin_mv 180 vtune_1g 0.75 push_pct 1.8
+    lock_range_pct 30 vtune_lock 0.85
 }
-set csv_rows {tuning_low fmin_ghz GHz tuning_high fmax_ghz GHz core_current core_ma_max mA m56_saturation m56_margin_mv mV}
+set guessed [dict remove $base vtune_lock]
+dict set guessed pull_v [expr {[dict get $base vtune_lock] - [dict get $base vtune_1g]}]
+set csv_rows {
+    tuning_low fmin_ghz GHz tuning_high fmax_ghz GHz core_current core_ma_max mA
+    m56_saturation m56_margin_mv mV rf4_lock_range lock_range_pct %
+}
 
 proc figures {} {
     set result {}
@@ -28,7 +35,8 @@ proc drop {figures corner names} {
 }
 
 # a stand-in sign-off folder holding the figures as values.csv rows and
-# run.log lines; a corner left with no tuning figure gets no run.log
+# run.log lines; a corner left with no figure of a bench gets no run.log
+# of that bench
 proc write_case {name figures} {
     set folder [file join $::cases $name]
     write_text [file join $folder report.json] \
@@ -45,17 +53,23 @@ proc write_case {name figures} {
     append csv "core_width,the bounding box of pmilfd4_core,35.11,um,layout\n"
     write_text [file join $folder spec values.csv] $csv
 
+    set heads {
+        tuning "tuning: point 0 vtune 0.3 V, 0.7 GHz, 0.5 mA\ntop                 =  3.4e-01 at=  2.4e-08\n"
+        rf4 "rf4: vtune 0.85 V, input 4 GHz, ratio 4 over 20 cycles, locked 1\nrf4: 26 runs\nlock_lo_ghz = 3.4\nlock_hi_ghz = 4.6\n"
+    }
     dict for {corner values} $figures {
-        set log "tuning: point 0 vtune 0.3 V, 0.7 GHz, 0.5 mA\ntop                 =  3.4e-01 at=  2.4e-08\n"
-        set any 0
-        dict for {name value} $values {
-            if {$name in $gilds::compare::logged} {
-                append log "$name = $value\n"
-                set any 1
+        dict for {bench names} $gilds::compare::logs {
+            set log [dict get $heads $bench]
+            set any 0
+            dict for {name value} $values {
+                if {$name in $names} {
+                    append log "$name = $value\n"
+                    set any 1
+                }
             }
-        }
-        if {$any} {
-            write_text [file join $folder spec tuning $corner run.log] $log
+            if {$any} {
+                write_text [file join $folder spec $bench $corner run.log] $log
+            }
         }
     }
     return $folder
@@ -73,12 +87,19 @@ proc fault {folder} {
 proc predictions {args} {
     set result {}
     foreach corner $::corners {
-        dict set result $corner $::base
+        dict set result $corner $::guessed
     }
     foreach {corner name factor} $args {
-        dict set result $corner $name [expr {[dict get $::base $name] * $factor}]
+        dict set result $corner $name [expr {[dict get $::guessed $name] * $factor}]
     }
     return $result
+}
+
+# the verdict, the misses and the worst entry of a judgement
+proc verdict {judged} {
+    dict with judged {
+        list $verdict $misses [dict get $worst corner] [dict get $worst figure] [format %.3f [dict get $worst ratio]]
+    }
 }
 
 proc line {path number} {
@@ -87,7 +108,7 @@ proc line {path number} {
 
 set plain [gilds::compare::extracted [write_case plain [figures]] $corners]
 
-test compare-read "every figure of every corner is read back as written" -body {
+test compare-read "every figure of every corner is read back as written, and the pull is formed" -body {
     set wrong 0
     foreach corner $corners {
         dict for {name value} $base {
@@ -96,14 +117,14 @@ test compare-read "every figure of every corner is read back as written" -body {
             }
         }
     }
-    list [dict size $plain] [dict size [dict get $plain tt]] $wrong
-} -result {5 13 0}
+    list [dict size $plain] [dict size [dict get $plain tt]] $wrong [format %.3f [dict get $plain ff_hot pull_v]]
+} -result {5 16 0 0.100}
 
 test compare-near "ratios near 1 pass and the farthest is the worst" -body {
     set changes {}
     set index 0
     foreach corner $corners {
-        foreach name [dict keys $base] {
+        foreach name [dict keys $guessed] {
             lappend changes $corner $name [expr {$index % 2 ? 0.9 : 1.1}]
             incr index
         }
@@ -179,7 +200,7 @@ test compare-no-row "a corner that lacks one values.csv row fails" -body {
 } -match glob -result "*no_row/spec/values.csv has no row core_current at ff_hot, so core_ma_max at ff_hot is unknown"
 
 test compare-no-log "a corner with no tuning run.log fails" -body {
-    fault [write_case no_log [drop [figures] ff_cold $gilds::compare::logged]]
+    fault [write_case no_log [drop [figures] ff_cold [dict get $gilds::compare::logs tuning]]]
 } -match glob -result "*no_log/spec/tuning/ff_cold/run.log can't be read, so the tuning figures at ff_cold are unknown*"
 
 test compare-no-point "a run.log that lacks a point line fails" -body {
@@ -215,7 +236,7 @@ test compare-twice "a figure given twice fails, in values.csv and in run.log" -b
     set repeated_line [write_case twice_line [figures]]
     set path [file join $repeated_line spec tuning tt run.log]
     write_text $path "[read_text $path]vtune_1g = 0.8\n"
-    list [regexp {/values\.csv:23 gives fmax_ghz at ff_cold a second time, first at line 10$} [fault $repeated_row]] \
+    list [regexp {/values\.csv:28 gives fmax_ghz at ff_cold a second time, first at line 10$} [fault $repeated_row]] \
         [regexp {/tt/run\.log:12 gives vtune_1g at tt a second time, first at line 10$} [fault $repeated_line]]
 } -result {1 1}
 
@@ -250,10 +271,110 @@ test compare-predictions "a prediction that is missing, unknown or not a number 
     "the predictions give fmid_ghz at ss_hot, which is no figure of the comparison" \
     {the prediction gives fmax_ghz at ff_cold as "1.3GHz", which is not a number}]
 
+test compare-range-limits "a lock range ratio just past 2 or just under 0.5 fails, and 1.99 and 0.503 pass" -body {
+    lmap factor {2.01 0.499 1.99 0.503} {
+        verdict [gilds::compare::judge [predictions ss_cold lock_range_pct $factor] $plain]
+    }
+} -result {{fail 1 ss_cold lock_range_pct 2.010} {fail 1 ss_cold lock_range_pct 0.499} {pass 0 ss_cold lock_range_pct 1.990} {pass 0 ss_cold lock_range_pct 0.503}}
+
+test compare-pull-limits "a pull ratio just past 2 or just under 0.5 fails, and 1.99 and 0.503 pass" -body {
+    lmap factor {2.01 0.499 1.99 0.503} {
+        verdict [gilds::compare::judge [predictions ff_hot pull_v $factor] $plain]
+    }
+} -result {{fail 1 ff_hot pull_v 2.010} {fail 1 ff_hot pull_v 0.499} {pass 0 ff_hot pull_v 1.990} {pass 0 ff_hot pull_v 0.503}}
+
+test compare-pull-sign "a pull of the wrong sign fails, whatever its size" -body {
+    lmap factor {-1 -0.01 0} {
+        verdict [gilds::compare::judge [predictions tt pull_v $factor] $plain]
+    }
+} -result {{fail 1 tt pull_v -1.000} {fail 1 tt pull_v -0.010} {fail 1 tt pull_v 0.000}}
+
+test compare-pull-measured-sign "a measured pull of the wrong sign or of 0 fails" -body {
+    set figures [figures]
+    dict set figures ss_hot vtune_lock 0.7
+    set below [gilds::compare::extracted [write_case pull_below $figures] $corners]
+    dict set figures ss_hot vtune_lock 0.75
+    set level [gilds::compare::extracted [write_case pull_level $figures] $corners]
+    lmap measured [list $below $level] {
+        lrange [verdict [gilds::compare::judge [predictions] $measured]] 0 3
+    }
+} -result {{fail 1 ss_hot pull_v} {fail 1 ss_hot pull_v}}
+
+test compare-worst-range "of two lock range misses the worse is reported, in either order" -body {
+    set first [gilds::compare::judge [predictions tt lock_range_pct 2.5 ss_cold lock_range_pct 0.3] $plain]
+    set second [gilds::compare::judge [predictions tt lock_range_pct 0.3 ss_cold lock_range_pct 2.5] $plain]
+    list [verdict $first] [verdict $second]
+} -result {{fail 2 ss_cold lock_range_pct 0.300} {fail 2 tt lock_range_pct 0.300}}
+
+test compare-worst-pull "of two pull misses the worse is reported, in either order" -body {
+    set first [gilds::compare::judge [predictions ss_hot pull_v 2.2 ff_cold pull_v 3.5] $plain]
+    set second [gilds::compare::judge [predictions ss_hot pull_v 3.5 ff_cold pull_v 2.2] $plain]
+    list [verdict $first] [verdict $second]
+} -result {{fail 2 ff_cold pull_v 3.500} {fail 2 ss_hot pull_v 3.500}}
+
+test compare-worst-sign "a pull of the wrong sign is worse than any ratio, in either order" -body {
+    set first [gilds::compare::judge [predictions tt lock_range_pct 50 ff_hot pull_v -0.9] $plain]
+    set second [gilds::compare::judge [predictions tt pull_v -0.9 ff_hot lock_range_pct 50] $plain]
+    list [verdict $first] [verdict $second]
+} -result {{fail 2 ff_hot pull_v -0.900} {fail 2 tt pull_v -0.900}}
+
+test compare-no-lock "a measured lock range of 0 fails it and the pull at its corner, and the rest is still compared" -body {
+    set figures [figures]
+    dict set figures ss_hot lock_range_pct 0
+    dict set figures ss_hot vtune_lock 0
+    set measured [gilds::compare::extracted [write_case no_lock $figures] $corners]
+    set judged [gilds::compare::judge [predictions ff_cold fmax_ghz 3.0] $measured]
+    set near [gilds::compare::judge [predictions] $measured]
+    list [verdict $judged] [dict get $judged ratios ss_hot lock_range_pct ratio] \
+        [format %.2f [dict get $judged ratios ff_cold fmax_ghz ratio]] [lrange [verdict $near] 0 1]
+} -result {{fail 3 ss_hot lock_range_pct inf} Inf 3.00 {fail 2}}
+
+test compare-no-lock-pull "where no lock was measured the pull fails even with its sign right" -body {
+    set figures [figures]
+    dict set figures tt lock_range_pct 0
+    set measured [gilds::compare::extracted [write_case no_lock_pull $figures] $corners]
+    set judged [gilds::compare::judge [predictions] $measured]
+    list [dict get $judged misses] [format %.2f [dict get $judged ratios tt pull_v ratio]]
+} -result {2 1.00}
+
+test compare-no-lock-predicted "a predicted lock range of 0 fails against a measured lock" -body {
+    lrange [verdict [gilds::compare::judge [predictions ff_cold lock_range_pct 0] $plain]] 0 3
+} -result {fail 1 ff_cold lock_range_pct}
+
+test compare-negative-range "a lock range or VTUNE of lock below zero fails as input" -body {
+    set figures [figures]
+    dict set figures ff_hot lock_range_pct -3
+    set range [fault [write_case negative_range $figures]]
+    set figures [figures]
+    dict set figures tt vtune_lock -0.1
+    set vtune [fault [write_case negative_vtune $figures]]
+    list [regexp {/values\.csv:\d+ gives lock_range_pct at ff_hot as -3, below zero} $range] \
+        [regexp {/rf4/tt/run\.log:\d+ gives vtune_lock at tt as -0\.1, below zero} $vtune]
+} -result {1 1}
+
+test compare-no-rf4-log "a corner with no rf4 run.log fails" -body {
+    fault [write_case no_rf4_log [drop [figures] ss_cold vtune_lock]]
+} -match glob -result "*no_rf4_log/spec/rf4/ss_cold/run.log can't be read, so the rf4 figures at ss_cold are unknown*"
+
+test compare-no-rf4-row "a corner with no rf4_lock_range row fails" -body {
+    fault [write_case no_rf4_row [drop [figures] ff_cold lock_range_pct]]
+} -match glob -result "*no_rf4_row/spec/values.csv has no row rf4_lock_range at ff_cold, so lock_range_pct at ff_cold is unknown"
+
+test compare-garbled-rf4 "a garbled rf4 run.log value fails, naming its line" -body {
+    set figures [figures]
+    dict set figures ff_hot vtune_lock 0.8.5
+    set folder [write_case garbled_rf4 $figures]
+    set message [fault $folder]
+    if {![regexp {/ff_hot/run\.log:(\d+) gives vtune_lock at ff_hot as "0\.8\.5", which is not a number$} $message -> number]} {
+        error $message
+    }
+    line [file join $folder spec rf4 ff_hot run.log] $number
+} -result "vtune_lock = 0.8.5"
+
 test compare-table "the table has a row for each figure and a column for each corner" -body {
     set lines [split [gilds::compare::table [dict get [gilds::compare::judge [predictions tt fmin_ghz 1.5] $plain] ratios]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 9]
-} -result [list 15 "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" "|---|---|---|---|---|---|" \
+} -result [list 17 "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" "|---|---|---|---|---|---|" \
     "| fmin_ghz | 1.05/0.7 = 1.50 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 |"]
 
 cleanupTests

@@ -40,4 +40,90 @@ test predict-gain "the predicted stage gain at the slow end of tt meets an AC ru
     expr {abs([dict get $ring gain] / $measured - 1) < 0.05 ? "within" : "predicted [dict get $ring gain], measured $measured"}
 } -result within
 
+# the lock prediction at tt against the chain written out by hand from its
+# steps, and its first steps against plain hand estimates
+set figures [gilds::predict::corner tt $design]
+set vtune_1g [dict get $figures vtune_1g]
+set lock [gilds::predict::lock tt $design $vtune_1g]
+
+test predict-lock-gate "RF4 at the gate of M5 is 0.2 V shared between crf4 and the gate within 0.5 %" -body {
+    set rest [gilds::predict::ring tt $design 1.8 $vtune_1g]
+    set crf4 [expr {[dict get [gilds::tables::passive tt] mim_um2] * 8 * 8}]
+    set gate [dict get [gilds::predict::device tt $design inject [dict get $rest vgs_bias] [dict get $rest sa]] cgg]
+    set hand [expr {0.2 * $crf4 / ($crf4 + $gate)}]
+    expr {abs([dict get $figures gate_v] / $hand - 1) < 0.005 ? "within" : "predicted [dict get $figures gate_v], by hand $hand"}
+} -result within
+
+test predict-lock-4f "the 4f current of M5 is within 20 % of gm times the gate swing" -body {
+    set rest [gilds::predict::ring tt $design 1.8 $vtune_1g]
+    set gm [dict get [gilds::predict::device tt $design inject [dict get $rest vgs_bias] [dict get $rest sa]] gm]
+    set hand [expr {$gm * [dict get $lock swing_v]}]
+    expr {abs([dict get $lock current_4f_a] / $hand - 1) < 0.2 ? "within" : "predicted [dict get $lock current_4f_a], by hand $hand"}
+} -result within
+
+test predict-lock-steer "the steering of the tail ring is within 25 % of its gm/ID times the 2f at its gates" -body {
+    set ring [gilds::predict::ring tt $design 1.8 [dict get $lock vtune_lock] [dict get $lock swing_v]]
+    dict with ring {}
+    set m1 [gilds::predict::device tt $design tail [expr {$vb2 - $sa}] [expr {$tail_v - $sa}] $sa]
+    # M1 and M3 each carry half the tail current and see the gate amplitude
+    # in antiphase, so the steered share is gm / ID times that amplitude
+    set hand [expr {[dict get $m1 gm] / [dict get $m1 id] * [dict get $lock gate_2f_v]}]
+    expr {abs([dict get $lock steer_tail] / $hand - 1) < 0.25 ? "within" : "predicted [dict get $lock steer_tail], by hand $hand"}
+} -result within
+
+test predict-lock-amplitude "the ring amplitude gives itself back through one stage at 45 degrees" -body {
+    set ring [gilds::predict::ring tt $design 1.8 [dict get $lock vtune_lock] [dict get $lock swing_v]]
+    set hand [expr {[dict get $lock stage_a] * [dict get $lock steer_first] * [dict get $ring resistance] / sqrt(2)}]
+    expr {abs([dict get $lock amp_v] / $hand - 1) < 0.01 ? "within" : "predicted [dict get $lock amp_v], by hand $hand"}
+} -result within
+
+test predict-lock-range "the lock range at tt is the chain by hand within 0.1 %" -body {
+    dict with lock {}
+    # 4f into the sources of M1 and M3, steered to 2f in each tail device
+    set tail_2f [expr {$current_4f_a * $into_tail * $steer_tail / 4}]
+    # into the pair, which mixes it to f, in quadrature with the stage's own
+    # fundamental at most (first - third) / 2 of it
+    set ratio [expr {$tail_2f * $into_pair * ($steer_first - $steer_third) / 2 / ($stage_a * $steer_first)}]
+    # four stages at 45 degrees: loop phase slope 4 / (2 w0), Q = 1, and
+    # Adler's full range 2 * 4 * ratio / (2 Q)
+    set hand [expr {100 * 4 * $ratio / 1.0}]
+    list [expr {abs($lock_range_pct / $hand - 1) < 0.001 ? "within" : "predicted $lock_range_pct, by hand $hand"}] \
+        [format %.3f $quality] [expr {$lock_range_pct == [dict get $figures lock_range_pct]}]
+} -result {within 1.000 1}
+
+test predict-pull "the pull at tt is positive and within 15 % of the slowing over the tuning slope" -body {
+    set swing [dict get $lock swing_v]
+    set pulled [dict get [gilds::predict::ring tt $design 1.8 $vtune_1g $swing] freq_hz]
+    set rest [gilds::predict::ring tt $design 1.8 $vtune_1g]
+    set below [dict get [gilds::predict::ring tt $design 1.8 [expr {$vtune_1g - 0.05}]] freq_hz]
+    set above [dict get [gilds::predict::ring tt $design 1.8 [expr {$vtune_1g + 0.05}]] freq_hz]
+    set slope [expr {($above - $below) / 0.1}]
+    set hand [expr {(1e9 - $pulled) / $slope}]
+    set pull [dict get $figures pull_v]
+    list [expr {[dict get [gilds::predict::ring tt $design 1.8 $vtune_1g $swing] inject_a] > [dict get $rest inject_a]}] \
+        [expr {$pull > 0}] [expr {abs($pull / $hand - 1) < 0.15 ? "within" : "predicted $pull, by hand $hand"}]
+} -result {1 1 within}
+
+# M5 and M6 at a quarter of their width, as the fault m56_quarter plants them
+test predict-m56-quarter "at a quarter width the ring stops at every corner and VTUNE point, while the injection is not weaker" -body {
+    set quarter $design
+    dict set quarter inject {w 4 l 0.5 nf 2}
+    set result {}
+    foreach corner [dict keys [gilds::tables::corners]] {
+        set params [gilds::sim::corner_params $corner]
+        set vdd [dict get [gilds::tables::corners] $corner vdd]
+        set gain 0
+        for {set k 0} {$k < 7} {incr k} {
+            set vtune [expr {0.3 + 0.2 * $k}]
+            set gain [expr {max($gain, [dict get [gilds::predict::ring $corner $quarter $vdd $vtune] gain])}]
+        }
+        set faulted [gilds::predict::corner $corner $quarter]
+        set middle [expr {([dict get $params vtune_lo] + [dict get $params vtune_hi]) / 2.0}]
+        set sized [gilds::predict::modulation $corner $design $middle]
+        lappend result [list $corner [expr {$gain < sqrt(2)}] [dict get $faulted alive] [dict get $faulted lock_range_pct] \
+            [expr {[dict get $faulted inject_ratio] >= [dict get $sized inject_ratio]}]]
+    }
+    set result
+} -result {{tt 1 0 0 1} {ss_cold 1 0 0 1} {ss_hot 1 0 0 1} {ff_cold 1 0 0 1} {ff_hot 1 0 0 1}}
+
 cleanupTests

@@ -62,7 +62,7 @@ proc run {args} {
     }
 }
 
-foreach file {tests/design.test tests/netlist.test tests/bench.test tests/states.test tests/compare.test} {
+foreach file {tests/design.test tests/netlist.test tests/bench.test tests/rf4.test tests/states.test tests/compare.test} {
     suite $file
 }
 

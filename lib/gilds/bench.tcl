@@ -1,10 +1,12 @@
 namespace eval gilds::bench {
-    namespace export tuning startup headroom order states
+    namespace export tuning startup headroom order states lock
 
     # a run of one VTUNE point: full swing (80 % of the amplitude over the
     # last tail_ns) must come by start_ns, then settle cycles pass before
-    # count cycles are timed; an amplitude below least is no oscillation
-    variable run {stop_ns 30 step_ps 10 start_ns 15 tail_ns 6 settle 4 count 6}
+    # count cycles are timed; an amplitude below least is no oscillation.
+    # The 20 ps step moved every tuning figure of the extracted core by under
+    # 0.4 % of its limit at all five corners against 10 ps (doc/budget.md)
+    variable run {stop_ns 30 step_ps 20 start_ns 15 tail_ns 6 settle 4 count 6}
 
     # start kick into o1p and out of o1n, a triangle of 0.2 uA and 20 ps
     # (2 aC), which moves the stage 1 outputs apart by under 1 mV
@@ -37,11 +39,11 @@ namespace eval gilds::bench {
     }
 }
 
-proc gilds::bench::dut {design} {
+proc gilds::bench::dut {design {inputs "0 0 0 0"}} {
     set dummy [dict get $design dummy]
     set w [expr {double([dict get $dummy w]) / [dict get $dummy nf]}]
     set l [dict get $dummy l]
-    set lines [list "xdut VDD 0 VTUNE IBIAS 0 0 0 0 O4P O4N pmilfd4_core"]
+    set lines [list "xdut VDD 0 VTUNE IBIAS $inputs O4P O4N pmilfd4_core"]
     lappend lines "* stage 4 carries the load of the other stages"
     for {set k 1} {$k <= [dict get $dummy nf]} {incr k} {
         lappend lines "xload4p_$k 0 O4P 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
@@ -461,5 +463,334 @@ echo "freq_ghz = $&ghz"
 fourier $&freq v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 .endc
 .end}
+    return [join $lines \n]\n
+}
+
+# the lock benches: a run lasts start_ns and settle plus count plus one
+# cycles of the divided input; the lock test counts settle cycles from the
+# first full-swing crossing and then needs each of count intervals to be n
+# input periods within tolerance and the phase to move by under drift input
+# periods over them. An input one edge step (0.16 %) outside a lock edge
+# creeps by at least 0.05 input periods over 10 cycles of an output up to
+# 1.2 GHz, which fails it, and the test passes inputs up to drift / (count
+# n), 0.0625 %, outside an edge, so each edge is reported that far inward
+namespace eval gilds::bench {
+    variable lock {step_ps 20 start_ns 8 tail_ns 4 settle 10 count 10 tolerance 0.01 drift 0.025 search 5 edge 7}
+
+    # the VTUNE search and each end of its window resolve the span to one
+    # part in 2^search, and each input edge takes edge runs between the
+    # centre and reach of it away
+    variable inputs {
+        rf4 {n 4 centre 4e9 reach 0.2 amp rf4_amp nodes {RF4P RF4N 0 0}}
+        rf2 {n 2 centre 2e9 reach 0.35 amp rf2_amp nodes {0 0 RF2P RF2N}}
+    }
+}
+
+# one run of a lock bench at VTUNE fraction $x and input $f, which sets the
+# vectors alive, locked, slow (the output slower than the input over n),
+# vnow, ratio and drift; vectors made after a tran belong to its plot and
+# vanish at the next one, so the search keeps its state in variables
+proc gilds::bench::lockrun {name n} {
+    variable lock
+    variable observe
+    set view [dict get $observe core]
+    dict with lock {
+        set rises {}
+        for {set k [expr {$settle + 1}]} {$k <= $settle + $count} {incr k} {
+            lappend rises $k
+        }
+        return [string map [list @name $name @n $n @step $step_ps @start $start_ns @tail $tail_ns \
+            @settle $settle @count $count @rises $rises @tolerance $tolerance @drift $drift \
+            @signal [dict get $view signal] @least [dict get $view least]] {  alterparam vfrac = $x
+  alterparam fin = $f
+  reset
+  let stopnow = @start * 1e-9 + (@settle + @count + 1) * @n / $f
+  set stoptime = "$&stopnow"
+  tran @stepp $stoptime
+  let tin = 1 / $f
+  let tstop = $stoptime
+  let from = tstop - @tail * 1e-9
+  let seen = @signal
+  let alive = 1
+  let locked = 0
+  let slow = 1
+  let ratio = 0
+  let drift = 0
+  let got = 0
+  let bad = 0
+  let tfull = -1
+  let t0 = -1
+  meas tran top max seen from=$&from to=$&tstop
+  meas tran bottom min seen from=$&from to=$&tstop
+  meas tran vnow avg v(VTUNE) from=0 to=$&tstop
+  let amp = (top - bottom) / 2
+  let full = 0.8 * amp
+  if amp < @least
+    let alive = 0
+  else
+    meas tran tfull when seen=$&full rise=1
+  end
+  if tfull < 0 | tfull > @start * 1e-9
+    let alive = 0
+  end
+  if alive = 1
+    meas tran t0 when seen=0 rise=@settle td=$&tfull
+  end
+  if t0 > 0
+    let tprev = t0
+    foreach rise @rises
+      let tc = -1
+      meas tran tc when seen=0 rise=$rise td=$&tfull
+      if tc < 0
+        break
+      end
+      let got = got + 1
+      if abs(tc - tprev - @n * tin) > @tolerance * @n * tin
+        let bad = bad + 1
+      end
+      let tprev = tc
+    end
+  end
+  if got > 0
+    let ratio = (tprev - t0) / got / tin
+    let drift = (tprev - t0 - got * @n * tin) / tin
+    if drift < 0
+      let slow = 0
+    end
+    if got = @count & bad = 0 & abs(drift) < @drift
+      let locked = 1
+    end
+  end
+  let fghz = $f / 1e9
+  echo "@name: vtune $&vnow V, input $&fghz GHz, ratio $&ratio over $&got cycles, $&bad off by over @tolerance of @n, drift $&drift input periods, locked $&locked"}]
+    }
+}
+
+# a lock bench: the VTUNE window of the centre frequency by a bisection
+# directed by the ratio, then both input edges at its middle
+proc gilds::bench::lock {design name} {
+    variable lock
+    variable inputs
+    set input [dict get $inputs $name]
+    dict with input {}
+    lassign $nodes p1 n1 p2 n2
+    set lines [list [header "pmilfd4_core $name lock bench"]]
+    lappend lines ".param vfrac=0.5 fin=$centre"
+    lappend lines [sources vdd {vtune_lo + (vtune_hi - vtune_lo) * vfrac}]
+    set plus [expr {$p1 ne "0" ? $p1 : $p2}]
+    set minus [expr {$n1 ne "0" ? $n1 : $n2}]
+    lappend lines "vinp $plus 0 sin(0 {$amp} {fin})" "vinn $minus 0 sin(0 {-$amp} {fin})"
+    lappend lines [dut $design [join $nodes]]
+    lappend lines [kick]
+    lappend lines {.control}
+    dict with lock {
+        set map [list @name $name @n $n @centre $centre @reach $reach @search $search @edge $edge \
+            @count $count @drift $drift]
+        lappend lines [string map $map {set fail = 0
+set part = 0
+set runs = 0
+set steps = 0
+set k = 0
+set a = 0
+set b = 1
+set x = 0.5
+set f = @centre
+set wsteps = 0
+set wa = 0
+set wb = 0
+set ua = 0
+set ub = 0
+set xwork = 0.5
+set vwork = 0
+set vlo = 0
+set vhi = 0
+set ea = @centre
+let value = @centre * (1 + @reach)
+set eb = "$&value"
+set la = @centre
+let value = @centre * (1 - @reach)
+set lb = "$&value"
+set highend = 0
+set lowend = 0}]
+        lappend lines "* search, window ends, centre and edges, a run each time round"
+        lappend lines [string map $map {while $part < 9
+  if $part = 1 & $k >= $wsteps
+    set part = 2
+    set k = 0
+  end
+  if $part = 2 & $k >= $wsteps
+    set part = 3
+  end
+  if $part = 0
+    let value = ($a + $b) / 2
+    set x = "$&value"
+  end
+  if $part = 1
+    let value = ($wa + $wb) / 2
+    set x = "$&value"
+  end
+  if $part = 2
+    let value = ($ua + $ub) / 2
+    set x = "$&value"
+  end
+  if $part = 3
+    let value = ($wb + $ua) / 2
+    set x = "$&value"
+    set f = @centre
+  end
+  if $part = 4
+    set x = $xwork
+    let value = ($ea + $eb) / 2
+    set f = "$&value"
+  end
+  if $part = 5
+    set x = $xwork
+    let value = ($la + $lb) / 2
+    set f = "$&value"
+  end
+  let value = $runs + 1
+  set runs = "$&value"}]
+        lappend lines [lockrun $name $n]
+        lappend lines [string map $map {  if alive = 0
+    if $part = 0
+      echo "@name: no full swing within the start allowance at VTUNE $&vnow V, so the search has no direction and nothing is measured"
+      set fail = 1
+      set part = 9
+    else
+      echo "@name: no full swing within the start allowance at VTUNE $&vnow V, counted as not locked"
+    end
+  end
+  let value = $k + 1
+  if $part = 0
+    let counted = $steps + 1
+    set steps = "$&counted"
+    if locked = 1
+      set wa = $a
+      set wb = $x
+      set vlo = "$&vnow"
+      set ua = $x
+      set ub = $b
+      set vhi = "$&vnow"
+      set xwork = $x
+      set vwork = "$&vnow"
+      let counted = @search - $steps
+      set wsteps = "$&counted"
+      set k = 0
+      set part = 1
+    else
+      if slow = 1
+        set a = $x
+      else
+        set b = $x
+      end
+      if $steps >= @search
+        echo "@name: no VTUNE of the search locks by @n, the last ratio seen was $&ratio"
+        set fail = 1
+        set part = 9
+      end
+    end
+  else
+    if $part = 1
+      set k = "$&value"
+      if locked = 1
+        set wb = $x
+        set vlo = "$&vnow"
+      else
+        set wa = $x
+      end
+    else
+      if $part = 2
+        set k = "$&value"
+        if locked = 1
+          set ua = $x
+          set vhi = "$&vnow"
+        else
+          set ub = $x
+        end
+      else
+        if $part = 3
+          if locked = 1
+            set xwork = $x
+            set vwork = "$&vnow"
+          else
+            echo "@name: the middle of the VTUNE window does not lock, so the edges are sought at the first VTUNE that locked"
+          end
+          set k = 0
+          set part = 4
+        else
+          if $part = 4
+            set k = "$&value"
+            if locked = 1
+              set ea = $f
+              let counted = $highend + 1
+              set highend = "$&counted"
+            else
+              set eb = $f
+            end
+            if $k >= @edge
+              set k = 0
+              set part = 5
+            end
+          else
+            if $part = 5
+              set k = "$&value"
+              if locked = 1
+                set la = $f
+                let counted = $lowend + 1
+                set lowend = "$&counted"
+              else
+                set lb = $f
+              end
+              if $k >= @edge
+                set part = 9
+              end
+            end
+          end
+        end
+      end
+    end
+  end
+end}]
+        lappend lines "* figures, each edge moved inward by the resolution of the lock test"
+        lappend lines [string map $map {if $fail = 0
+  if $highend = @edge
+    echo "@name: every step above the centre locked, so the upper edge is the end of the bracket and the range is understated"
+  end
+  if $lowend = @edge
+    echo "@name: every step below the centre locked, so the lower edge is the end of the bracket and the range is understated"
+  end
+  let upper = $ea * (1 - @drift / (@count * @n))
+  let lower = $la * (1 + @drift / (@count * @n))
+  let middle = (upper + lower) / 2
+  let span = (upper - lower) / middle * 100
+  if span <= 0
+    echo "@name: the lock edges lie within the resolution of the lock test of the centre"
+    set fail = 1
+  end
+end
+echo "@name: $runs runs"
+if $fail = 1
+  echo "lock_lo_ghz = 0"
+  echo "lock_hi_ghz = 0"
+  echo "lock_range_pct = 0"
+  echo "centre_pct = 99"
+  echo "vtune_lock = 0"
+  echo "window_lo_v = 0"
+  echo "window_hi_v = 0"
+else
+  let centre = (middle - @centre) / (upper - lower) * 100
+  let upperghz = upper / 1e9
+  let lowerghz = lower / 1e9
+  echo "lock_lo_ghz = $&lowerghz"
+  echo "lock_hi_ghz = $&upperghz"
+  echo "lock_range_pct = $&span"
+  echo "centre_pct = $&centre"
+  echo "vtune_lock = $vwork"
+  echo "window_lo_v = $vlo"
+  echo "window_hi_v = $vhi"
+end
+.endc
+.end}]
+    }
     return [join $lines \n]\n
 }

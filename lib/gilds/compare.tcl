@@ -1,19 +1,30 @@
 namespace eval gilds::compare {
     namespace export corners extracted judge table
 
-    # figures of values.csv by their rows, and those of the tuning run.log
+    # figures of values.csv by their rows, and those of each bench's run.log
     variable rows {
         tuning_low fmin_ghz tuning_high fmax_ghz
         core_current core_ma_max m56_saturation m56_margin_mv
+        rf4_lock_range lock_range_pct
     }
-    variable logged {
-        point_ghz_0 point_ghz_1 point_ghz_2 point_ghz_3 point_ghz_4 point_ghz_5 point_ghz_6
-        vtune_1g push_pct
+    variable logs {
+        tuning {
+            point_ghz_0 point_ghz_1 point_ghz_2 point_ghz_3 point_ghz_4 point_ghz_5 point_ghz_6
+            vtune_1g push_pct
+        }
+        rf4 {vtune_lock}
     }
     variable figures {
         point_ghz_0 point_ghz_1 point_ghz_2 point_ghz_3 point_ghz_4 point_ghz_5 point_ghz_6
-        fmin_ghz fmax_ghz core_ma_max m56_margin_mv vtune_1g push_pct
+        fmin_ghz fmax_ghz core_ma_max m56_margin_mv vtune_1g push_pct lock_range_pct pull_v
     }
+
+    # the failing values of the rf4 bench, which are measurements and not
+    # errors; a lock range of 0 is a miss, and so is the pull at its corner
+    variable zero {lock_range_pct vtune_lock}
+
+    # the pull (vtune_lock less vtune_1g) can take either sign
+    variable signed {pull_v}
 
     # a prediction passes within a factor of 2 of sign-off
     variable low 0.5
@@ -26,15 +37,20 @@ proc gilds::compare::corners {} {
     dict keys [gilds::tables::corners]
 }
 
-# a value that a ratio can be formed from, or an error naming where it
-# came from
+# a value of a figure, or an error naming where it came from: a number,
+# above zero unless the figure may be zero or take either sign
 proc gilds::compare::positive {text where figure corner} {
     variable number
+    variable zero
+    variable signed
     if {![regexp $number $text]} {
         error "$where gives $figure at $corner as \"$text\", which is not a number"
     }
-    if {$text <= 0} {
-        error "$where gives $figure at $corner as $text, at or below zero, so no ratio can be formed"
+    if {$figure in $signed} {
+        return $text
+    }
+    if {$figure in $zero ? $text < 0 : $text <= 0} {
+        error "$where gives $figure at $corner as $text, [expr {$figure in $zero ? "below" : "at or below"}] zero, so no ratio can be formed"
     }
     return $text
 }
@@ -105,10 +121,11 @@ proc gilds::compare::values {path corners} {
     return $found
 }
 
-# figure -> value of the "name = number" lines of one tuning run.log
-proc gilds::compare::log {path corner} {
-    variable logged
-    set text [readable $path "so the tuning figures at $corner are unknown"]
+# figure -> value of the "name = number" lines of one bench's run.log
+proc gilds::compare::log {path bench corner} {
+    variable logs
+    set logged [dict get $logs $bench]
+    set text [readable $path "so the $bench figures at $corner are unknown"]
     set found {}
     set seen {}
     set line 0
@@ -134,20 +151,40 @@ proc gilds::compare::log {path corner} {
 
 # corner -> figure -> value of a sign-off run in folder
 proc gilds::compare::extracted {folder corners} {
+    variable logs
     report $folder
     set spec [file join $folder spec]
     set found [values [file join $spec values.csv] $corners]
     foreach corner $corners {
-        dict for {name value} [log [file join $spec tuning $corner run.log] $corner] {
-            dict set found $corner $name $value
+        foreach bench [dict keys $logs] {
+            dict for {name value} [log [file join $spec $bench $corner run.log] $bench $corner] {
+                dict set found $corner $name $value
+            }
         }
+        dict set found $corner pull_v [expr {[dict get $found $corner vtune_lock] - [dict get $found $corner vtune_1g]}]
     }
     return $found
 }
 
+# predicted over extracted, and how far that is from 1 as |log ratio|; a
+# lock range of 0 on either side, a pull where no lock was measured, and a
+# pull of the wrong sign are as far as can be, so the first of them is the
+# worst
+proc gilds::compare::ratio {name guess value measured} {
+    variable zero
+    variable signed
+    set none [expr {$name in $zero && ($guess == 0 || $value == 0)}]
+    if {$name in $signed} {
+        set none [expr {[dict get $measured lock_range_pct] == 0 || $guess * $value <= 0}]
+    }
+    set ratio [expr {$value == 0 ? Inf : double($guess) / $value}]
+    set distance [expr {$none ? Inf : abs(log($ratio))}]
+    list $ratio $distance
+}
+
 # the ratios of predicted over extracted as corner -> figure -> {predicted
 # extracted ratio}, the worst entry, the count of misses and the verdict,
-# pass or fail; input that gives no ratio is a Tcl error
+# pass or fail; input that is missing or not a number is a Tcl error
 proc gilds::compare::judge {predictions extracted} {
     variable figures
     variable low
@@ -184,12 +221,11 @@ proc gilds::compare::judge {predictions extracted} {
             }
             set guess [positive [dict get $predicted $name] "the prediction" $name $corner]
             set value [positive [dict get $measured $name] "the extraction" $name $corner]
-            set ratio [expr {double($guess) / $value}]
+            lassign [ratio $name $guess $value $measured] ratio distance
             dict set ratios $corner $name [dict create predicted $guess extracted $value ratio $ratio]
-            if {$ratio > $high || $ratio < $low} {
+            if {$distance == Inf || $ratio > $high || $ratio < $low} {
                 incr misses
             }
-            set distance [expr {abs(log($ratio))}]
             if {$worst eq "" || $distance > [dict get $worst distance]} {
                 set worst [dict create corner $corner figure $name ratio $ratio distance $distance]
             }

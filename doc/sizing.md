@@ -1,6 +1,6 @@
 # Sizing of the divider core
 
-`gilds size` derives every size of `pmilfd4_core` from the targets and design choices in `designs/pmilfd4.tcl` and writes them to `designs/pmilfd4.sized.tcl`, which the netlist, bench and layout writers read. It works from gm/ID tables of the two kit transistors, and `gilds predict` uses the same tables to predict the figures of the tuning and headroom benches at every corner. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. Every measured figure below comes from the sign-off run inside `.ci/run` of 2026-12-24 on commit b6ecf5b (`signoff run signoff/pmilfd4.toml`, extracted netlists with resistance and capacitance), unless another run is named.
+`gilds size` derives every size of `pmilfd4_core` from the targets and design choices in `designs/pmilfd4.tcl` and writes them to `designs/pmilfd4.sized.tcl`, which the netlist, bench and layout writers read. It works from gm/ID tables of the two kit transistors, and `gilds predict` uses the same tables to predict the figures of the tuning, headroom and rf4 benches at every corner. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. Every measured figure below comes from the sign-off run inside `.ci/run` of 2026-12-24 on commit b6ecf5b (`signoff run signoff/pmilfd4.toml`, extracted netlists with resistance and capacitance), unless another run is named.
 
 ## Device tables
 
@@ -53,7 +53,7 @@ Against the first hand sizes the fixed share is 0.65 um long instead of 0.6 um a
 
 ## Predictions against the extracted core
 
-`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner. The tuning bench prints each point as `point_ghz_K` for it. In the run named above every prediction was within a factor of 1.35:
+`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest, followed by the RF4 figures of the section on the lock range and pull. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner, or when the predicted pull has the wrong sign. The tuning bench prints each point as `point_ghz_K` for it. In the run named above, which had no rf4 bench, every prediction was within a factor of 1.35:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -90,6 +90,33 @@ The margins are 11.3 % on tuning_low at ss_cold and 20.4 % on tuning_high at ss_
 ## Supply pushing
 
 The plan asks for pushing below a third of the RF4 half range, about 1.3 % for an 8 % lock range. The extracted core moves by 1.3 % to 2.7 % for 100 mV, so this is not met yet. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.3 % for the present sizes (the ratio table above) but does not size against the pushing yet, and the budget stays open under `gilds:sizing`.
+
+## RF4 lock range and pull
+
+The RF4 prediction follows the input through the two mixing steps of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II: the 4f input mixes with the 2f of the ring in the tail transistors M1 to M4, and the 2f product mixes with f in the ring pairs. The paper gives the mixing order but no formula for the lock range, so every step below is derived here from the device tables at the rest point of the ring. Only the form of Adler's equation is taken from a source.
+
+1. RF4 (rf4_amp of the limits file, 0.2 V peak per side) reaches the gate of M5 through crf4, against the gate capacitance of M5 and the bias resistor rgate, whose far end sits on the IBIAS diode and is taken as ground. The gate amplitude is v = A ω Cc R / √(1 + (ω R (Cc + Cg))²) at 4.0 GHz, 0.14 V to 0.15 V.
+2. The drain current of M5 is read at eight phases of half a cycle of that sine, with the drain held at sa, and a Fourier sum gives its mean and its fundamental i4. The current is far from linear in the gate voltage, so i4 comes to 0.86 to 1.09 times the mean, and at the free-running 1.0 GHz point the mean is 11 % to 22 % above the current at rest.
+3. i4 divides at sa between the sources of M1 and M3, with a conductance of twice gm + gmb + gds of M1, and the node capacitance (cgs and csb of M1 and M3, cdb of M5), with gds of M5 as a loss. The sources take 95 % to 97 % of it.
+4. M1 and M3 are a differential pair on sa whose gates carry the 2f of t2 and t4 in antiphase. The 2f at a tail node is the second harmonic of the common source of a ring pair with a constant tail current and the ring amplitude on its gates, solved from the table at eight phases of a quarter cycle, and ctail shares it with the gate of M1 and rgate (35 mV to 49 mV at the gates). The share of the M5 current that the pair steers, (i1 − i3) / (i1 + i3), is solved in the same way, and its first harmonic S1 at 2f is 0.26 to 0.49. The 4f current times the S1 / 2 cos 2ωt part of each device's share leaves each of M1 and M3 a 2f current of i2 = i4 S1 / 4.
+5. i2 divides at the tail node between the pair and the node capacitance (cgs and csb of the pair, cdb and the coupled gate of the tail device) in the same way as in step 3. The pair steers its tail current by its own share P(θ) = P1 cos θ + P3 cos 3θ + ... of the ring amplitude. A 2f current of phase φ gives a fundamental of (i2 / 2)(P1 e^{jφ} + P3 e^{−jφ}), whose part in quadrature with the stage's own fundamental I P1 is at most i2 (P1 − P3) / 2. The injection of one stage, against the stage current I, is therefore K = i2 (P1 − P3) / (2 I P1).
+6. The ring amplitude A is the one at which a stage gives back its input, I P1(A) R / √2 = A, with R the small-signal resistance of an output and 1 / √2 the magnitude of a single pole at 45 degrees. Where the stage gain is under √2 no amplitude solves it, the ring is predicted not to run and the lock range is 0. The amplitude comes to 0.29 V to 0.33 V, against the 0.38 V and 0.28 V that the extracted core gives at VTUNE 0.7 V and 0.9 V at tt (the tuning bench of the run named above).
+7. Each of the four single-pole stages turns the phase by θ = atan(ω R C) = 45 degrees, and its phase slope is dθ/dω = R C / (1 + (ω R C)²) = sin 2θ / (2 ω0) = 1 / (2 ω0). The loop of N stages has the slope N sin(2π/N) / (2 ω0), so its effective quality factor, Q = (ω0 / 2) |dΦ/dω|, is N sin(2π/N) / 4, exactly 1 for four stages. An injection that turns the current of every stage by K sin ψ moves the loop phase by N K sin ψ, and the phase ψ of the output against the input follows Adler's equation, dψ/dt = Δω − ω0 (N K / 2Q) sin ψ, which locks while |Δω| ≤ ω0 N K / 2Q. The form of the equation and its lock condition are those of Adler's Equation (SciencePedia, section Key Takeaways), and Injection-locked oscillators (IEEE Technology Navigator, section Injection Locking Principles) states that the range rises with the injection and falls with Q. The coupling ω0 N K / 2Q of this ring is derived here. The full lock range is 100 N K / Q = 400 K percent of the output frequency, and the division by 4 keeps it the same fraction of the 4.0 GHz input.
+8. The higher mean current of M5 and M6 (step 2) drops more voltage across the triode loads, which raises their resistance and slows the ring at every VTUNE (at tt and the free-running 1.0 GHz point, R rises by 8 % and the ring slows by 7 %). `vtune_lock` is the VTUNE at which the ring, at that mean current, runs at 1.0 GHz, and the lock edges lie at 4.0 GHz (1 ∓ range / 200) there. The pull is `vtune_lock` less `vtune_1g`.
+
+`gilds predict` gave for the present sizes:
+
+| corner | RF4 at the gate V | i4 over mean | amplitude V | K | lock range % | lower edge GHz | upper edge GHz | vtune_1g V | vtune_lock V | pull mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.143 | 0.98 | 0.314 | 0.103 | 41.0 | 3.180 | 4.820 | 0.801 | 0.854 | 52 |
+| ss_cold | 0.148 | 1.09 | 0.328 | 0.139 | 55.7 | 2.887 | 5.113 | 0.810 | 0.898 | 88 |
+| ss_hot | 0.149 | 0.88 | 0.288 | 0.057 | 23.0 | 3.541 | 4.459 | 0.794 | 0.836 | 42 |
+| ff_cold | 0.136 | 1.07 | 0.330 | 0.152 | 60.7 | 2.785 | 5.215 | 0.826 | 0.883 | 57 |
+| ff_hot | 0.138 | 0.86 | 0.288 | 0.065 | 26.1 | 3.477 | 4.523 | 0.747 | 0.780 | 33 |
+
+The hot corners have the smallest range. There the 4f current is a smaller share of the mean (0.86 and 0.88), the gates of the tail ring carry less 2f, and the tail ring steers less (S1 of 0.26 and 0.29, against 0.45 and 0.49 at the cold corners). N K reaches 0.6, well beyond the weak injection for which Adler's equation holds, so the ranges are estimates within the factor of 2 that the comparison allows. The prediction leaves out the 2f current that the tail ring steers from the mean current of M5 on its own, which adds to the stage's own fundamental, the third harmonic of the tail ring's share, and the 4f swing of sa.
+
+`gilds compare` holds the lock range (row `rf4_lock_range`) within a factor of 2 and the pull, `vtune_lock` of the rf4 run.log less `vtune_1g` of the tuning run.log, to a ratio of 0.5 to 2 with the same sign. A measured lock range of 0, the failing value of the rf4 bench, counts as a miss of the range and of the pull at that corner, and the other corners are compared as usual. The rf4 bench seeks each edge no further than 20 % from 4.0 GHz, so a range above about 39.6 % is reported at the end of the bracket and understated. At ss_cold and ff_cold the predicted range is above that, and the comparison there holds the prediction against a lower bound. The comparison with the extracted core waits for the first sign-off run with the rf4 bench.
 
 ## Tail ring and headroom
 
@@ -164,3 +191,19 @@ The fault `pmos_load_double` is a patch that makes `gilds size` double the finge
 | ff_hot | 1.843 | 3.587 | 1.31 | 0.67 |
 
 The doubled conductance halves R against an unchanged C, so a ring that still runs does so at about twice the frequency, and the slow end lies above 1.0 GHz at every corner. The stage gain at the fast end falls below the square root of 2 at every corner and at the slow end at ss_hot and ff_hot too, so the fast end is predicted to stop. Either way tuning_low fails at all five corners, through a void sweep (99 GHz) where a point stops and through an fmin above 1.0 GHz elsewhere. The fault run inside the sign-off run bore this out. The fast end stopped at every corner: points 3 to 6 at tt and ss_cold, 4 to 6 at ff_cold, and all seven at ss_hot and ff_hot, the two corners where the predicted gain at the slow end is under the square root of 2 as well. Where the slow end still ran it gave 1.52 GHz (tt), 1.61 GHz (ss_cold) and 1.58 GHz (ff_cold), 16 % to 30 % under the prediction, and tuning_low read the failing value 99 GHz at all five corners.
+
+## Predicted catch of the M5 and M6 quarter-width fault
+
+The fault `m56_quarter` is a patch that makes `gilds size` cut the finger count of M5 and M6 to a quarter after it has sized them, so they are 2 x 2 um with the gate bias still from the IBIAS diode, and every other size stays. `gilds predict` on a copy of the sizes with M5 and M6 at 2 x 2 um gave:
+
+| corner | core current mA | stage gain, slow end | stage gain, fast end | RF4 at the gate V | i4 over mean | ring runs | lock range % |
+|---|---|---|---|---|---|---|---|
+| tt | 0.267 | 0.85 | 0.51 | 0.182 | 1.14 | no | 0 |
+| ss_cold | 0.251 | 0.86 | 0.59 | 0.184 | 1.23 | no | 0 |
+| ss_hot | 0.257 | 0.71 | 0.46 | 0.184 | 1.02 | no | 0 |
+| ff_cold | 0.274 | 1.01 | 0.52 | 0.179 | 1.24 | no | 0 |
+| ff_hot | 0.281 | 0.71 | 0.38 | 0.180 | 1.03 | no | 0 |
+
+M5 now matches the IBIAS diode and carries 47 uA to 49 uA instead of 185 uA to 193 uA, and each stage a quarter of its current. The pair keeps its size, so its gm falls with the current by more than the resistance of the loads, which sit deeper in triode at the smaller drop and lose a fifth to two fifths of it. The stage gain is then under √2 at all seven VTUNE points at every corner (the test `predict-m56-quarter` checks each point), and the ring is predicted not to run. Its small-signal frequency stays between 1.03 GHz and 2.09 GHz, so the linear model alone would show a running ring. The injection itself does not become weaker. The smaller gate lets crf4 put 0.18 V on it instead of 0.14 V, and the 4f current of M5 rises from 0.86 to 1.09 of its mean (the sized design at its 1.0 GHz point) to 1.02 to 1.24 (the faulted design at the middle of VTUNE, since it has no 1.0 GHz point). Finding 18 of the review expects the injection ratio to stay as it is at a fixed gate voltage, but the smaller gate raises the gate voltage, so the ratio rises a little instead. Both mixing steps need the ring's own 2f and f, so the injection cannot start a ring that does not run (derived here). The row `rf4_lock_range` is therefore predicted to fail at all five corners because the ring no longer runs: the rf4 bench sees no full swing and prints a lock range of 0, and not a smaller range.
+
+The figures of the fault entry inside the sign-off run are not in yet.
