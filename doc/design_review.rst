@@ -40,8 +40,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 6
      - With M5 and M6 in deep triode, a quarter width could widen the lock range instead of narrowing it.
      - high
-     - The gates of M1 to M4 are AC coupled and biased from their own node vb2, which lifts sa and sb above the saturation voltage of M5 and M6 at every corner.
-     - headroom bench and row ``m56_saturation``; the fault itself is ``gilds:faults:m56_quarter``
+     - The gates of M1 to M4 are AC coupled and biased from their own node vb2, which lifts sa and sb above the saturation voltage of M5 and M6 at every corner. The fault ``m56_quarter`` makes the sizing cut M5 and M6 to a quarter of their fingers. The sizing predicts that the ring then stops at every corner, and in the sign-off run of `.ci/run` on commit 3104b03 it gave no full swing at all five corners, so the rf4 bench printed a lock range of 0.
+     - headroom bench and row ``m56_saturation``; fault ``m56_quarter`` (row ``rf4_lock_range``); test ``predict-m56-quarter``
    * - 7
      - A doubled load width could pass both tuning rows.
      - medium
@@ -50,13 +50,13 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 8
      - The sign-off budget fits in 60 minutes only with both cores busy.
      - high
-     - The tuning bench runs 30 ns at a 10 ps step and the start-state bench runs at a 20 ps step, both with the KLU solver, and the whole run was timed on two cores.
+     - Every bench runs at a 20 ps step with the KLU solver, which moved the tuning and lock figures by under 1 % of their limits against 10 ps, and the whole run was timed on two cores.
      - ``doc/budget.md``
    * - 9
      - The duty and vstep shares left out their VTUNE search, fault rebuilds and the direct-mixing runs.
      - medium
-     - Not built: the secant search of at most four 12 ns runs comes with the rf4 bench.
-     - ``pmilfd4:spec:rf4_lock_range``, ``doc/budget.md``
+     - The rf4 bench counts its own VTUNE search (at most 5 runs, then 4 for each end of the window) in ``doc/budget.md``, as do its two fault entries and the rebuild of ``m56_quarter``. The vstep and duty benches, whose shares this case names, are not built, and they will take the first VTUNE that locks rather than the window search.
+     - ``doc/budget.md``; ``pmilfd4:spec:vdd_step``, ``pmilfd4:spec:lock_mc``
    * - 10
      - Sizing for a fixed current needs far more node capacitance than the circuit has.
      - medium
@@ -65,13 +65,13 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 11
      - Six bisection steps over 30 % resolve too coarsely near the 8 % limit.
      - medium
-     - Not built: seven steps over 15 % and 30 % with the resolution printed.
-     - ``pmilfd4:spec:rf4_lock_range``, ``pmilfd4:spec:rf2_lock_range``
+     - Each RF4 edge is sought by seven bisection steps between 4.0 GHz and 20 % away, which resolves 0.16 % of the centre, and each is then moved inward by the resolution of the lock test, 0.0625 %. The reported edge therefore lies up to about 0.22 % inside the true edge, and a true range up to about 8.4 % can print under 8 %. The rf2 bench is not built.
+     - rf4 bench at every corner; tests ``rf4-range-above``, ``rf4-range-below``, ``rf4-edge-next-step``, ``rf4-edge-resolution``; ``pmilfd4:spec:rf2_lock_range``
    * - 12
      - A Monte Carlo sample without injection, whose free-running frequency ends within 0.25 % of 1.0 GHz, passes the lock test, so lock_mc cannot see a sample that fails to lock.
      - high
-     - Not built: the duty bench must also require lock at the same VTUNE with the input 1 % above and 1 % below 4.0 GHz, where a free-running ring drifts by about 20 % of a period over the window.
-     - ``pmilfd4:spec:lock_mc``
+     - Not built: the duty bench must also require lock at the same VTUNE with the input 1 % above and 1 % below 4.0 GHz, where a free-running ring drifts by about 20 % of a period over the window. The lock test of the rf4 bench passes a free-running ring within 0.0625 % of the input over four, and the case ``rf4-free-running`` shows that such a ring at the first search point still prints the failing values, because its edges close to nothing.
+     - test ``rf4-free-running``; ``pmilfd4:spec:lock_mc``
    * - 13
      - A large start pulse can keep a ring running that would not start from noise.
      - medium
@@ -80,28 +80,28 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 14
      - The VTUNE search of a lock bench stops at the first VTUNE that locks, which can be an end of the window in which the centre frequency locks. The divider then works next to a lock edge, so a good Monte Carlo sample fails the 1 % check and a supply step unlocks it.
      - high
-     - Not built: the lock benches will carry the bisection on to both ends of that window and work at its middle, and the vstep and duty benches will move VTUNE toward the middle, at most twice, when one side of their check fails.
-     - ``pmilfd4:spec:rf4_lock_range``, ``pmilfd4:spec:vdd_step``, ``pmilfd4:spec:lock_mc``
+     - The rf4 bench carries the bisection on to both ends of that window, to one part in 32 of the VTUNE span, checks the window's middle and seeks the edges there. The vstep and duty benches, not built, will move VTUNE toward the middle, at most twice, when one side of their check fails.
+     - tests ``rf4-window-first``, ``rf4-narrow-window``; rf4 bench at every corner; ``pmilfd4:spec:vdd_step``, ``pmilfd4:spec:lock_mc``
    * - 15
      - At the measured cost of an extracted run, the lock, step and duty benches with their faults need more than the CI time on two cores.
      - high
-     - Partly built: ``doc/budget.md`` keeps the measured cost of every bench and of the whole run. The 20 ps step and changing the sources with ``alter`` are still to be measured with the rf4 bench.
-     - ``doc/budget.md``; ``pmilfd4:spec:rf4_lock_range``
+     - The 20 ps step was measured against 10 ps on the extracted core and kept for the tuning and lock benches. ``alter`` on the VTUNE source was not taken, because a 5 ns run at tt cost 1.58 s with ``alterparam`` and ``reset`` and 2.10 s with ``alter``, and a whole deck with one run loaded and ran in under 3 s, not the 15 s load of the plan. ``doc/budget.md`` keeps the cost of every bench and fault and the CI wall time on two cores.
+     - ``doc/budget.md``; CI wall time on two cores
    * - 16
      - One bisection step outside a lock edge the phase creeps so slowly that the lock test passes about a third of such runs, which can report a range wider than the true one.
      - medium
-     - Not built: the drift limit and window will be chosen so that an input one step outside an edge fails on a stand-in that follows Adler's equation, and each edge will be reported inward by the test's resolution.
-     - ``pmilfd4:spec:rf4_lock_range``
+     - The lock test needs each of 10 observed intervals to be four input periods within 1 % and the phase to move by under 0.025 input periods over them, after 10 settling cycles. One edge step outside an edge the phase creeps by at least 0.05 input periods over the window, twice the limit, and each edge is reported inward by the test's resolution, 0.0625 %. A behavioural stand-in that follows Adler's equation holds this at both edges.
+     - tests ``rf4-step-outside``, ``rf4-edge-next-step``, ``rf4-edge-resolution``
    * - 17
      - A factor-of-2 check on the VTUNE of lock passes a sizing with no pull model or a reversed one.
      - medium
-     - Partly built: ``gilds compare`` holds the free-running VTUNE of the 1.0 GHz point to a factor of 2. The pull will be compared as the VTUNE of lock less that VTUNE, failing on a wrong sign or a factor of 2, once the rf4 bench exists.
-     - tests ``compare-*``; ``gilds:sizing``
+     - ``gilds compare`` holds the pull, ``vtune_lock`` of the rf4 bench less ``vtune_1g`` of the tuning bench, against the predicted pull at every corner, and fails on a wrong sign, a ratio outside 0.5 to 2 or a corner without lock.
+     - step ``compare``; tests ``compare-pull-limits``, ``compare-pull-sign``, ``compare-pull-measured-sign``, ``compare-no-lock-pull``, ``predict-pull``, ``rf4-pull``
    * - 18
      - With the gate voltage of M5 and M6 held by the IBIAS diode, a quarter width cuts the injected and the ring current alike, so the lock range can fail only because the ring stops.
      - medium
-     - Not built: the sizing will predict the faulted figures and the mechanism before the fault is planted.
-     - ``gilds:faults:m56_quarter``
+     - The sizing predicted the faulted figures before the entry ran: M5 and M6 carry a quarter of the current, the stage gain falls under the square root of 2 at every VTUNE point and corner, and the ring stops, so the row fails by a ring that no longer runs and not by a smaller range (``doc/sizing.md``). The entry measured this in the CI run of commit 3104b03.
+     - fault ``m56_quarter``; test ``predict-m56-quarter``
    * - 19
      - Probe runs found frequencies and differential offsets of the core that followed the size of the start kick and held for as long as they were simulated, which read as several stable oscillation states.
      - high

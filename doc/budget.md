@@ -100,3 +100,53 @@ The same `.ci/run` under `taskset -c 0,1` (`signoff run -j 2`) on commit ac0f4d9
 | everything else: unit tests, the build with tables and sizing, the table, sizing and prediction tests, `gilds compare`, extraction and the start-up test | about 600 s |
 
 Against the 36 min 42 s of commit 9e9c012 on two cores, the tables, the sizing and their tests add about 5 minutes, and the spec part took 143 s longer. The run leaves about 16 minutes of the hour for the rf4, rf2, vstep and duty benches, which need more by the estimate above, so their levers (the 20 ps step and `alter` on the sources) remain the first work of the rf4 bench.
+
+## Step and source levers
+
+Both levers of the plan were measured on the extracted core of the present sizes on 2026-12-24, each ngspice process on a core of its own while other runs shared the machine, so the CPU times compare only within a table.
+
+The tuning deck of commit 2d375bd was run at every corner as it is (10 ps) and with its maximum step set to 20 ps. The 20 ps step halved the cost and moved no figure by more than 0.4 % of its limit.
+
+| corner | CPU s, 10 ps | CPU s, 20 ps | fmin GHz, 10 / 20 ps | fmax GHz, 10 / 20 ps | start ns, 10 / 20 ps | core mA, 10 / 20 ps |
+|---|---|---|---|---|---|---|
+| tt | 169 | 95 | 0.8051 / 0.8052 | 1.3622 / 1.3595 | 2.696 / 2.697 | 0.5473 / 0.5473 |
+| ss_cold | 198 | 94 | 0.8868 / 0.8862 | 1.3418 / 1.3388 | 2.033 / 2.031 | 0.5264 / 0.5264 |
+| ss_hot | 169 | 89 | 0.8377 / 0.8369 | 1.2037 / 1.2018 | 3.821 / 3.824 | 0.5403 / 0.5403 |
+| ff_cold | 195 | 99 | 0.5014 / 0.5025 | 1.5382 / 1.5345 | 1.849 / 1.847 | 0.5510 / 0.5510 |
+| ff_hot | 189 | 89 | 0.7724 / 0.7726 | 1.3339 / 1.3316 | 5.016 / 5.029 | 0.5648 / 0.5648 |
+
+The largest change is 3.7 MHz on fmax at ff_cold, 0.37 % of the 1.0 GHz limit. VTUNE of the 1.0 GHz point moved by 2.2 mV at most and the pushing by 0.012 points at most. The tuning bench has run at 20 ps since commit 3104b03.
+
+The rf4 deck of commit 3104b03 (24 runs at tt), as it stood before its last change, which touched only the lines that print failing values and are not reached at tt, was run by `signoff sim` at 20 ps and directly with ngspice at 10 ps. Every one of its 24 runs took the same decision at both steps, and the printed figures are equal to the last digit (lock edges 3.20825 GHz and 4.70955 GHz, 37.9221 %, VTUNE of lock 0.8625 V, window 0.675 V to 1.05 V). The lower edge lies at the end of the bracket in both, so at tt that edge compares only the bracket. The run took 264 s at 20 ps and 446 s at 10 ps. The lock benches keep the 20 ps step.
+
+Changing VTUNE with `alter` on its source, which needs no `reset`, was set against `alterparam` and `reset` in one deck each, with one and with five 5 ns runs at tt. A run cost 1.58 s with `alterparam` and `reset` and 2.10 s with `alter`, and a deck with a single run took 2.5 s to 2.8 s including the load of the models and the netlist, far from the plan's 15 s. `reset` is therefore not a cost worth removing, and the benches keep `alterparam` and `reset`.
+
+## RF4 lock bench
+
+A lock run lasts 8 ns for the start and 21 cycles of the input over four (10 settling, 10 observed and one spare), about 29 ns at 4.0 GHz and 1,470 time points at 20 ps. With the first search point locking, as at every corner of this design, the bench takes 24 runs: 1 search run, 4 for each end of the VTUNE window, 1 at its middle and 7 for each input edge, about 700 ns in all. A search that ends without lock stops after at most 5 runs, and a ring that gives no full swing in the first run stops after it, so a design whose ring stops costs one run a corner.
+
+
+## Whole CI runs on commit 3104b03
+
+`.ci/run` ran on two fresh clones with an empty HOME at the same time on 2026-12-24, one under `taskset -c 0,1` (`signoff run -j 2`) and one under `taskset -c 2-7` (`-j 6`), so the two shared the machine's memory and each ran slower than it would alone. Both ended with 140 passed and 0 failed, SIGNOFF OPEN and the same figures.
+
+| part | two cores | six cores |
+|---|---|---|
+| spec (tuning, headroom, states and rf4 at five corners) | 2,083 s | 861 s |
+| faults (pmos_load_double, tail_wire_open_lvs, m56_quarter, tail_wire_open_lock, held_kick) | 1,515 s | 1,317 s |
+| whole run, wall | 74 min 36 s | 49 min 52 s |
+| whole run, CPU | 117 CPU-minutes | 118 CPU-minutes |
+
+The times of each corner's ngspice process in the two-core run, in seconds:
+
+| run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tuning | 116 | 126 | 109 | 132 | 135 |
+| rf4 | 282 | 258 | 262 | 252 | 274 |
+| states | 379 | 433 | 424 | 449 | 395 |
+| fault pmos_load_double (tuning) | 123 | 62 | 119 | 123 | 124 |
+| fault m56_quarter (rf4) | 19 | 10 | 18 | 19 | 19 |
+| fault tail_wire_open_lock (rf4) | 292 | 585 | 570 | 544 | 543 |
+| fault held_kick (states) | 92 | 47 | 96 | 87 | 72 |
+
+The two-core run took 74.6 minutes against the 60 that CI allows, so the budget is not met. Not measured yet is how much of the excess came from the six-core run beside it: the start-state bench ran 10 % to 35 % slower per corner than in the two-core run of commit ac0f4d9, which had the machine to itself. The rf4 bench and its entry tail_wire_open_lock add about 40 CPU-minutes, and tail_wire_open_lock, which the lock range cannot catch, re-runs the whole bench at every corner. The pending row `gilds:budget` holds this until a two-core run alone on the machine is timed and, if it is still over, a bench is shortened by count.
