@@ -51,14 +51,14 @@ test predict-lock-gate "RF4 at the gate of M5 is 0.2 V shared between crf4 and t
     set crf4 [expr {[dict get [gilds::tables::passive tt] mim_um2] * 8 * 8}]
     set gate [dict get [gilds::predict::device tt $design inject [dict get $rest vgs_bias] [dict get $rest sa]] cgg]
     set hand [expr {0.2 * $crf4 / ($crf4 + $gate)}]
-    expr {abs([dict get $figures gate_v] / $hand - 1) < 0.005 ? "within" : "predicted [dict get $figures gate_v], by hand $hand"}
+    expr {abs([dict get $figures gate_v] / $hand - 1) < 0.005 ? "within" : "predicted [dict get $figures gate_v], hand calculation $hand"}
 } -result within
 
 test predict-lock-4f "the 4f current of M5 is within 20 % of gm times the gate swing" -body {
     set rest [gilds::predict::ring tt $design 1.8 $vtune_1g]
     set gm [dict get [gilds::predict::device tt $design inject [dict get $rest vgs_bias] [dict get $rest sa]] gm]
     set hand [expr {$gm * [dict get $lock swing_v]}]
-    expr {abs([dict get $lock current_4f_a] / $hand - 1) < 0.2 ? "within" : "predicted [dict get $lock current_4f_a], by hand $hand"}
+    expr {abs([dict get $lock current_4f_a] / $hand - 1) < 0.2 ? "within" : "predicted [dict get $lock current_4f_a], hand calculation $hand"}
 } -result within
 
 test predict-lock-steer "the steering of the tail ring is within 25 % of its gm/ID times the 2f at its gates" -body {
@@ -68,16 +68,16 @@ test predict-lock-steer "the steering of the tail ring is within 25 % of its gm/
     # M1 and M3 each carry half the tail current and see the gate amplitude
     # in antiphase, so the steered share is gm / ID times that amplitude
     set hand [expr {[dict get $m1 gm] / [dict get $m1 id] * [dict get $lock gate_2f_v]}]
-    expr {abs([dict get $lock steer_tail] / $hand - 1) < 0.25 ? "within" : "predicted [dict get $lock steer_tail], by hand $hand"}
+    expr {abs([dict get $lock steer_tail] / $hand - 1) < 0.25 ? "within" : "predicted [dict get $lock steer_tail], hand calculation $hand"}
 } -result within
 
 test predict-lock-amplitude "the ring amplitude gives itself back through one stage at 45 degrees" -body {
     set ring [gilds::predict::ring tt $design 1.8 [dict get $lock vtune_lock] [dict get $lock swing_v]]
     set hand [expr {[dict get $lock stage_a] * [dict get $lock steer_first] * [dict get $ring resistance] / sqrt(2)}]
-    expr {abs([dict get $lock amp_v] / $hand - 1) < 0.01 ? "within" : "predicted [dict get $lock amp_v], by hand $hand"}
+    expr {abs([dict get $lock amp_v] / $hand - 1) < 0.01 ? "within" : "predicted [dict get $lock amp_v], hand calculation $hand"}
 } -result within
 
-test predict-lock-range "the lock range at tt is the chain by hand within 0.1 %" -body {
+test predict-lock-range "the lock range at tt is the chain worked out in the test within 0.1 %" -body {
     dict with lock {}
     # 4f into the sources of M1 and M3, steered to 2f in each tail device
     set tail_2f [expr {$current_4f_a * $into_tail * $steer_tail / 4}]
@@ -87,7 +87,7 @@ test predict-lock-range "the lock range at tt is the chain by hand within 0.1 %"
     # four stages at 45 degrees: loop phase slope 4 / (2 w0), Q = 1, and
     # Adler's full range 2 * 4 * ratio / (2 Q)
     set hand [expr {100 * 4 * $ratio / 1.0}]
-    list [expr {abs($lock_range_pct / $hand - 1) < 0.001 ? "within" : "predicted $lock_range_pct, by hand $hand"}] \
+    list [expr {abs($lock_range_pct / $hand - 1) < 0.001 ? "within" : "predicted $lock_range_pct, hand calculation $hand"}] \
         [format %.3f $quality] [expr {$lock_range_pct == [dict get $figures lock_range_pct]}]
 } -result {within 1.000 1}
 
@@ -101,7 +101,7 @@ test predict-pull "the pull at tt is positive and within 15 % of the slowing ove
     set hand [expr {(1e9 - $pulled) / $slope}]
     set pull [dict get $figures pull_v]
     list [expr {[dict get [gilds::predict::ring tt $design 1.8 $vtune_1g $swing] inject_a] > [dict get $rest inject_a]}] \
-        [expr {$pull > 0}] [expr {abs($pull / $hand - 1) < 0.15 ? "within" : "predicted $pull, by hand $hand"}]
+        [expr {$pull > 0}] [expr {abs($pull / $hand - 1) < 0.15 ? "within" : "predicted $pull, hand calculation $hand"}]
 } -result {1 1 within}
 
 # M5 and M6 at a quarter of their width, as the fault m56_quarter plants them
