@@ -40,7 +40,7 @@ test predict-gain "the predicted stage gain at the slow end of tt meets an AC ru
     expr {abs([dict get $ring gain] / $measured - 1) < 0.05 ? "within" : "predicted [dict get $ring gain], measured $measured"}
 } -result within
 
-# the lock prediction at tt against the chain written out by hand from its
+# the lock prediction at tt against the chain written out in the test from its
 # steps, and its first steps against plain hand estimates
 set figures [gilds::predict::corner tt $design]
 set vtune_1g [dict get $figures vtune_1g]
