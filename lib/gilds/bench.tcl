@@ -660,8 +660,9 @@ set lowend = 0}]
       echo "@name: no full swing within the start allowance at VTUNE $&vnow V, counted as not locked"
     end
   end
+  set was = $part
   let value = $k + 1
-  if $part = 0
+  if $was = 0
     let counted = $steps + 1
     set steps = "$&counted"
     if locked = 1
@@ -689,68 +690,45 @@ set lowend = 0}]
         set part = 9
       end
     end
-  else
-    if $part = 1
-      set k = "$&value"
-      if locked = 1
-        set wb = $x
-        set vlo = "$&vnow"
-      else
-        set wa = $x
-      end
+  end}]
+        foreach {part good bad end} {1 wb wa vlo 2 ua ub vhi} {
+            lappend lines [string map [list @part $part @good $good @bad $bad @end $end] {  if $was = @part
+    set k = "$&value"
+    if locked = 1
+      set @good = $x
+      set @end = "$&vnow"
     else
-      if $part = 2
-        set k = "$&value"
-        if locked = 1
-          set ua = $x
-          set vhi = "$&vnow"
-        else
-          set ub = $x
-        end
-      else
-        if $part = 3
-          if locked = 1
-            set xwork = $x
-            set vwork = "$&vnow"
-          else
-            echo "@name: the middle of the VTUNE window does not lock, so the edges are sought at the first VTUNE that locked"
-          end
-          set k = 0
-          set part = 4
-        else
-          if $part = 4
-            set k = "$&value"
-            if locked = 1
-              set ea = $f
-              let counted = $highend + 1
-              set highend = "$&counted"
-            else
-              set eb = $f
-            end
-            if $k >= @edge
-              set k = 0
-              set part = 5
-            end
-          else
-            if $part = 5
-              set k = "$&value"
-              if locked = 1
-                set la = $f
-                let counted = $lowend + 1
-                set lowend = "$&counted"
-              else
-                set lb = $f
-              end
-              if $k >= @edge
-                set part = 9
-              end
-            end
-          end
-        end
-      end
+      set @bad = $x
     end
-  end
-end}]
+  end}]
+        }
+        lappend lines [string map $map {  if $was = 3
+    if locked = 1
+      set xwork = $x
+      set vwork = "$&vnow"
+    else
+      echo "@name: the middle of the VTUNE window does not lock, so the edges are sought at the first VTUNE that locked"
+    end
+    set k = 0
+    set part = 4
+  end}]
+        foreach {part good bad ends next} {4 ea eb highend 5 5 la lb lowend 9} {
+            lappend lines [string map [list @part $part @good $good @bad $bad @ends $ends @next $next @edge $edge] {  if $was = @part
+    set k = "$&value"
+    if locked = 1
+      set @good = $f
+      let counted = $@ends + 1
+      set @ends = "$&counted"
+    else
+      set @bad = $f
+    end
+    if $k >= @edge
+      set k = 0
+      set part = @next
+    end
+  end}]
+        }
+        lappend lines end
         lappend lines "* figures, each edge moved inward by the resolution of the lock test"
         lappend lines [string map $map {if $fail = 0
   if $highend = @edge
