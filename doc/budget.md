@@ -149,4 +149,8 @@ The times of each corner's ngspice process in the two-core run, in seconds:
 | fault tail_wire_open_lock (rf4) | 292 | 585 | 570 | 544 | 543 |
 | fault held_kick (states) | 92 | 47 | 96 | 87 | 72 |
 
-The two-core run took 74.6 minutes against the 60 that CI allows, so the budget is not met. Not measured yet is how much of the excess came from the six-core run beside it: the start-state bench ran 10 % to 35 % slower per corner than in the two-core run of commit ac0f4d9, which had the machine to itself. The rf4 bench and its entry tail_wire_open_lock add about 40 CPU-minutes, and tail_wire_open_lock, which the lock range cannot catch, re-runs the whole bench at every corner. The pending row `gilds:budget` holds this until a two-core run alone on the machine is timed and, if it is still over, a bench is shortened by count.
+The two-core run here took 74.6 minutes, over the 60 that CI allows, but it shared the machine with the six-core run: the start-state bench ran 10 % to 35 % slower per corner than in the two-core run of commit ac0f4d9, which had the machine to itself. The rf4 bench and its entry tail_wire_open_lock add about 40 CPU-minutes, and tail_wire_open_lock, which the lock range cannot catch, re-runs the whole bench at every corner.
+
+## The project's CI on commit c597de7
+
+The project's CI ran commit c597de7 (the rf4 work with its documents) in 3,269 s, 54 min 29 s, on its two cores. The spec part took 866 s there, against 2,083 s in the two-core run above. The run failed at signoff's lock check, because the pending list held two project rows that are not on the locked list; that check takes no time and every other check still ran, so the time stands for the whole run. The rows are gone: the lock-range goal is now a `[[goal]]` of `signoff/pmilfd4.toml` with its pending row under the divider's name, and the budget row was dropped because the run was within the hour. About 5 minutes of the hour are left for the rf2 and vstep benches, so those must be paid for by shortening others by count.
