@@ -31,10 +31,58 @@ proc step {name script} {
 
 # one tcltest file in its own interpreter; its cases count one by one
 proc suite {file} {
-    global passed failed misses missed
     puts "== $file"
     flush stdout
-    set status [catch {exec tclsh $file 2>@1} output]
+    catch {exec tclsh $file 2>@1} output
+    tally $file $output
+}
+
+# one ngspice run a core
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    set cores 2
+}
+
+# tcltest files side by side, as many at a time as there are cores, each
+# printed whole and counted in the order given
+proc suites {files} {
+    global cores outputs finished
+    set queue $files
+    set launched 0
+    set finished 0
+    array unset outputs
+    while {[llength $queue] > 0 || $launched > $finished} {
+        while {[llength $queue] > 0 && $launched - $finished < $cores} {
+            set file [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set channel [open "|tclsh $file 2>@1"]
+            fconfigure $channel -blocking 0
+            set outputs($file) ""
+            fileevent $channel readable [list collect $channel $file]
+            incr launched
+        }
+        if {$launched > $finished} {
+            vwait finished
+        }
+    }
+    foreach file $files {
+        puts "== $file"
+        tally $file $outputs($file)
+    }
+}
+
+proc collect {channel file} {
+    global outputs finished
+    append outputs($file) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        set outputs($file) [string trimright $outputs($file) \n]
+        incr finished
+    }
+}
+
+proc tally {file output} {
+    global passed failed misses missed
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
         puts "== $file printed no tally"
@@ -62,9 +110,7 @@ proc run {args} {
     }
 }
 
-foreach file {tests/design.test tests/netlist.test tests/bench.test tests/rf4.test tests/states.test tests/compare.test} {
-    suite $file
-}
+suites {tests/rf4.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test}
 
 step build {
     run make all
@@ -78,14 +124,7 @@ step generated {
     }
 }
 
-foreach file {tests/tables.test tests/size.test tests/predict.test} {
-    suite $file
-}
-
-# one ngspice run a core
-if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
-    set cores 2
-}
+suites {tests/predict.test tests/tables.test tests/size.test}
 
 step signoff {
     set channel [open "|signoff run signoff/pmilfd4.toml -j $cores 2>@1"]

@@ -154,3 +154,5 @@ The two-core run here took 74.6 minutes, over the 60 that CI allows, but it shar
 ## The project's CI on commit c597de7
 
 The project's CI ran commit c597de7 (the rf4 work with its documents) in 3,269 s, 54 min 29 s, on its two cores. The spec part took 866 s there, against 2,083 s in the two-core run above. The run failed at signoff's lock check, because the pending list held two project rows that are not on the locked list; that check takes no time and every other check still ran, so the time stands for the whole run. The rows are gone: the lock-range goal is now a `[[goal]]` of `signoff/pmilfd4.toml` with its pending row under the divider's name, and the budget row was dropped because the run was within the hour. About 5 minutes of the hour are left for the rf2 and vstep benches, so those must be paid for by shortening others by count.
+
+The unit test files run side by side since then, as many at a time as `nproc` reports (`tests/run.tcl`), because the stand-in benches of the rf4 and states tests spend minutes on one core while the other waits.
