@@ -156,3 +156,17 @@ The two-core run here took 74.6 minutes, over the 60 that CI allows, but it shar
 The project's CI ran commit c597de7 (the rf4 work with its documents) in 3,269 s, 54 min 29 s, on its two cores. The spec part took 866 s there, against 2,083 s in the two-core run above. The run failed at signoff's lock check, because the pending list held two project rows that are not on the locked list; that check takes no time and every other check still ran, so the time stands for the whole run. The rows are gone: the lock-range goal is now a `[[goal]]` of `signoff/pmilfd4.toml` with its pending row under the divider's name, and the budget row was dropped because the run was within the hour. About 5 minutes of the hour are left for the rf2 and vstep benches, so those must be paid for by shortening others by count.
 
 The unit test files run side by side since then, as many at a time as `nproc` reports (`tests/run.tcl`), because the stand-in benches of the rf4 and states tests spend minutes on one core while the other waits.
+
+## Two-core run on commit c855304, alone
+
+`.ci/run` on a fresh clone of commit c855304 (the pending rows mended, the unit test files side by side) with an empty HOME under `taskset -c 0,1`, 2026-12-24, with the other six cores idle but for one stand-in test file and one single-corner `signoff sim` on one core: 140 passed, 0 failed, SIGNOFF OPEN, the same figures as the run of commit 3104b03.
+
+| part | wall time |
+|---|---|
+| unit test files side by side, build, table, sizing and prediction tests | about 11 min |
+| spec (tuning, headroom, states and rf4 at five corners) | 2,290 s |
+| faults | 1,617 s |
+| `gilds compare`, extraction and the start-up test | about 3.5 min |
+| whole run | 75 min 53 s, 124 CPU-minutes |
+
+The spec part took 2,290 s here against the 866 s of the project's CI on the same benches. The CI's machine therefore did the same work 2.6 times as fast, through faster cores, more of them, or both; its core count was not read. The hour is held to the project's CI, which took 54 min 29 s. Two cores of this machine would need about a fifth less work to fit in it.
