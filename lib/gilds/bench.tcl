@@ -620,20 +620,15 @@ set lowend = 0}]
   end
   if $part = 2 & $k >= $wsteps
     set part = 3
-  end
-  if $part = 0
-    let value = ($a + $b) / 2
+  end}]
+        # the search and the two window ends each try the middle of their bracket
+        foreach {part low high} {0 a b 1 wa wb 2 ua ub} {
+            lappend lines [string map [list @part $part @low $low @high $high] {  if $part = @part
+    let value = ($@low + $@high) / 2
     set x = "$&value"
-  end
-  if $part = 1
-    let value = ($wa + $wb) / 2
-    set x = "$&value"
-  end
-  if $part = 2
-    let value = ($ua + $ub) / 2
-    set x = "$&value"
-  end
-  if $part = 3
+  end}]
+        }
+        lappend lines [string map $map {  if $part = 3
     let value = ($wb + $ua) / 2
     set x = "$&value"
     set f = @centre
