@@ -2,7 +2,8 @@ GILDS = tclsh bin/gilds
 LIBRARY = $(wildcard lib/gilds/*.tcl)
 TABLES = build/tables/sky130/done
 SIZED = designs/pmilfd4.sized.tcl
-BENCHES = benches/tuning.sp benches/startup.sp benches/headroom.sp benches/states.sp benches/rf4.sp
+BENCHES = benches/tuning.sp benches/startup.sp benches/headroom.sp benches/states.sp benches/rf4.sp \
+	benches/rf2.sp benches/vstep.sp
 
 all: tables size netlist benches layout
 

@@ -15,13 +15,13 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 1
      - Load gates tied to VTUNE make the load source-gate voltage follow VDD, so a 100 mV step moves the ring by far more than the lock range.
      - high
-     - The load gates hang on a diode-connected PMOS replica fed with a fixed share of IBIAS and the VTUNE transconductor current, with a MIM capacitor from that node to VDD. The sizing predicts the pushing at every corner from the output conductance of the fixed-share, VTUNE and bias devices in its tables, and ``gilds compare`` holds the prediction to the tuning bench's figure within a factor of 2. The extracted core still moves by 1.3 % to 2.7 % for 100 mV, above the budget of a third of the RF4 half range.
-     - ``push_pct`` of the tuning bench and its prediction at every corner (step ``compare``); open as ``gilds:sizing`` and ``pmilfd4:spec:vdd_step``
+     - The load gates hang on a diode-connected PMOS replica fed with a fixed share of IBIAS and the VTUNE transconductor current, with a MIM capacitor from that node to VDD. The sizing predicts the pushing at every corner from the output conductance of the fixed-share, VTUNE and bias devices in its tables, and ``gilds compare`` holds the prediction to the tuning bench's figure within a factor of 2. The extracted core still moves by 1.3 % to 2.7 % for 100 mV, which lies inside a third of the measured RF4 half range at every corner. The vstep bench counts no slip through a 100 mV step down and up at any corner, and none for 150 mV in a run outside CI (``doc/sizing.md``).
+     - ``push_pct`` of the tuning bench and its prediction at every corner (step ``compare``); row ``vdd_step`` at every corner
    * - 2
      - A slip of a divide-by-4 moves the output by one input period, which a phase-jump count over half an output period misses.
      - high
-     - Not built: the vstep bench will unwrap the phase against the input and count whole input periods.
-     - ``pmilfd4:spec:vdd_step``
+     - The vstep bench unwraps the phase of every output crossing against the input from its locked value before the step and counts whole input periods moved, deciding at half an input period, and runs the lock test over the last 20 cycles of each 200-cycle window.
+     - row ``vdd_step``; tests ``vstep-jump-down``, ``vstep-jump-up``, ``vstep-jump-short``, ``vstep-wrap``, ``vstep-drift``, ``vstep-not-locked``
    * - 3
      - A VTUNE point where the ring dies read as a low fmin and passed tuning_low.
      - high
@@ -55,8 +55,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 9
      - The duty and vstep shares left out their VTUNE search, fault rebuilds and the direct-mixing runs.
      - medium
-     - The rf4 bench counts its own VTUNE search (at most 5 runs, then 4 for each end of the window) in ``doc/budget.md``, as do its two fault entries and the rebuild of ``m56_quarter``. The vstep and duty benches, whose shares this case names, are not built, and they will take the first VTUNE that locks rather than the window search.
-     - ``doc/budget.md``; ``pmilfd4:spec:vdd_step``, ``pmilfd4:spec:lock_mc``
+     - The rf4 bench counts its own VTUNE search (at most 5 runs, then 4 for each end of the window) in ``doc/budget.md``, as do its two fault entries and the rebuild of ``m56_quarter``. The vstep bench takes the first VTUNE that locks rather than the window search, and its cost with its search is in ``doc/budget.md``. The duty bench is not built.
+     - ``doc/budget.md``; ``pmilfd4:spec:lock_mc``
    * - 10
      - Sizing for a fixed current needs far more node capacitance than the circuit has.
      - medium
@@ -65,8 +65,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 11
      - Six bisection steps over 30 % resolve too coarsely near the 8 % limit.
      - medium
-     - Each RF4 edge is sought by seven bisection steps between 4.0 GHz and 20 % away, which resolves 0.16 % of the centre, and each is then moved inward by the resolution of the lock test, 0.0625 %. The reported edge therefore lies up to about 0.22 % inside the true edge, and a true range up to about 8.4 % can print under 8 %. The rf2 bench is not built.
-     - rf4 bench at every corner; tests ``rf4-range-above``, ``rf4-range-below``, ``rf4-edge-next-step``, ``rf4-edge-resolution``; ``pmilfd4:spec:rf2_lock_range``
+     - Each RF4 edge is sought by seven bisection steps between 4.0 GHz and 20 % away, which resolves 0.16 % of the centre, and each is then moved inward by the resolution of the lock test, 0.0625 %. The reported edge therefore lies up to about 0.22 % inside the true edge, and a true range up to about 8.4 % can print under 8 %. Each RF2 edge is sought in the same way between 2.0 GHz and 35 % away, which resolves 0.27 %, and is moved inward by 0.125 %.
+     - rf4 and rf2 benches at every corner; tests ``rf4-range-above``, ``rf4-range-below``, ``rf4-edge-next-step``, ``rf4-edge-resolution``, ``rf2-range-above``, ``rf2-range-below``, ``rf2-step-outside``
    * - 12
      - A Monte Carlo sample without injection, whose free-running frequency ends within 0.25 % of 1.0 GHz, passes the lock test, so lock_mc cannot see a sample that fails to lock.
      - high
@@ -80,8 +80,8 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 14
      - The VTUNE search of a lock bench stops at the first VTUNE that locks, which can be an end of the window in which the centre frequency locks. The divider then works next to a lock edge, so a good Monte Carlo sample fails the 1 % check and a supply step unlocks it.
      - high
-     - The rf4 bench carries the bisection on to both ends of that window, to one part in 32 of the VTUNE span, checks the window's middle and seeks the edges there. The vstep and duty benches, not built, will move VTUNE toward the middle, at most twice, when one side of their check fails.
-     - tests ``rf4-window-first``, ``rf4-narrow-window``; rf4 bench at every corner; ``pmilfd4:spec:vdd_step``, ``pmilfd4:spec:lock_mc``
+     - The rf4 bench carries the bisection on to both ends of that window, to one part in 32 of the VTUNE span, checks the window's middle and seeks the edges there. The vstep bench moves VTUNE toward the middle, by a quarter of the narrowest predicted VTUNE window of RF4 lock (0.05 V), at most twice, when the step unlocks the divider; the duty bench, not built, will do the same when one side of its check fails.
+     - tests ``rf4-window-first``, ``rf4-narrow-window``, ``vstep-move-up``, ``vstep-move-down``; rf4 bench at every corner; ``pmilfd4:spec:lock_mc``
    * - 15
      - At the measured cost of an extracted run, the lock, step and duty benches with their faults need more than the CI time on two cores.
      - high

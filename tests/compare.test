@@ -10,13 +10,14 @@ set base {
     point_ghz_0 0.7 point_ghz_1 0.8 point_ghz_2 0.9 point_ghz_3 1.0
     point_ghz_4 1.1 point_ghz_5 1.2 point_ghz_6 1.3
     fmin_ghz 0.7 fmax_ghz 1.3 core_ma_max 0.55 m56_margin_mv 180 vtune_1g 0.75 push_pct 1.8
-    lock_range_pct 30 vtune_lock 0.85
+    lock_range_pct 30 vtune_lock 0.85 rf2_lock_range_pct 70
 }
 set guessed [dict remove $base vtune_lock]
 dict set guessed pull_v [expr {[dict get $base vtune_lock] - [dict get $base vtune_1g]}]
 set csv_rows {
     tuning_low fmin_ghz GHz tuning_high fmax_ghz GHz core_current core_ma_max mA
     m56_saturation m56_margin_mv mV rf4_lock_range lock_range_pct %
+    rf2_lock_range rf2_lock_range_pct %
 }
 
 proc figures {} {
@@ -118,7 +119,7 @@ test compare-read "every figure of every corner is read back as written, and the
         }
     }
     list [dict size $plain] [dict size [dict get $plain tt]] $wrong [format %.3f [dict get $plain ff_hot pull_v]]
-} -result {5 16 0 0.100}
+} -result {5 17 0 0.100}
 
 test compare-near "ratios near 1 pass and the farthest is the worst" -body {
     set changes {}
@@ -236,7 +237,7 @@ test compare-twice "a figure given twice fails, in values.csv and in run.log" -b
     set repeated_line [write_case twice_line [figures]]
     set path [file join $repeated_line spec tuning tt run.log]
     write_text $path "[read_text $path]vtune_1g = 0.8\n"
-    list [regexp {/values\.csv:28 gives fmax_ghz at ff_cold a second time, first at line 10$} [fault $repeated_row]] \
+    list [regexp {/values\.csv:33 gives fmax_ghz at ff_cold a second time, first at line 10$} [fault $repeated_row]] \
         [regexp {/tt/run\.log:12 gives vtune_1g at tt a second time, first at line 10$} [fault $repeated_line]]
 } -result {1 1}
 
@@ -360,6 +361,22 @@ test compare-no-rf4-row "a corner with no rf4_lock_range row fails" -body {
     fault [write_case no_rf4_row [drop [figures] ff_cold lock_range_pct]]
 } -match glob -result "*no_rf4_row/spec/values.csv has no row rf4_lock_range at ff_cold, so lock_range_pct at ff_cold is unknown"
 
+test compare-no-rf2-row "a corner with no rf2_lock_range row fails" -body {
+    fault [write_case no_rf2_row [drop [figures] ss_hot rf2_lock_range_pct]]
+} -match glob -result "*no_rf2_row/spec/values.csv has no row rf2_lock_range at ss_hot, so rf2_lock_range_pct at ss_hot is unknown"
+
+test compare-rf2-limits "an RF2 lock range ratio just past 2 or just under 0.5 fails, and 1.99 and 0.503 pass" -body {
+    lmap factor {2.01 0.499 1.99 0.503} {
+        verdict [gilds::compare::judge [predictions ff_cold rf2_lock_range_pct $factor] $plain]
+    }
+} -result {{fail 1 ff_cold rf2_lock_range_pct 2.010} {fail 1 ff_cold rf2_lock_range_pct 0.499} {pass 0 ff_cold rf2_lock_range_pct 1.990} {pass 0 ff_cold rf2_lock_range_pct 0.503}}
+
+test compare-rf2-zero "an RF2 lock range of 0 measured fails as a miss and not as an error" -body {
+    set figures [figures]
+    dict set figures tt rf2_lock_range_pct 0
+    lrange [verdict [gilds::compare::judge [predictions] [gilds::compare::extracted [write_case rf2_zero $figures] $corners]]] 0 3
+} -result {fail 1 tt rf2_lock_range_pct}
+
 test compare-garbled-rf4 "a garbled rf4 run.log value fails, naming its line" -body {
     set figures [figures]
     dict set figures ff_hot vtune_lock 0.8.5
@@ -374,7 +391,7 @@ test compare-garbled-rf4 "a garbled rf4 run.log value fails, naming its line" -b
 test compare-table "the table has a row for each figure and a column for each corner" -body {
     set lines [split [gilds::compare::table [dict get [gilds::compare::judge [predictions tt fmin_ghz 1.5] $plain] ratios]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 9]
-} -result [list 17 "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" "|---|---|---|---|---|---|" \
+} -result [list 18 "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" "|---|---|---|---|---|---|" \
     "| fmin_ghz | 1.05/0.7 = 1.50 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 |"]
 
 cleanupTests

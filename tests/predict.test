@@ -104,6 +104,43 @@ test predict-pull "the pull at tt is positive and within 15 % of the slowing ove
         [expr {$pull > 0}] [expr {abs($pull / $hand - 1) < 0.15 ? "within" : "predicted $pull, hand calculation $hand"}]
 } -result {1 1 within}
 
+# the RF2 prediction at tt: RF2 at the gates of M1 and M3, its steering of
+# the rest current of M5, and the range of two injected stages
+set rf2 [gilds::predict::inject2 tt $design 1.8 $vtune_1g]
+
+test predict-rf2-gate "RF2 at the gate of M1 is 0.2 V shared between crf2 and the gate with the tail capacitor within 2 %" -body {
+    set ring [gilds::predict::ring tt $design 1.8 $vtune_1g]
+    dict with ring {}
+    set m1 [gilds::predict::device tt $design tail [expr {$vb2 - $sa}] [expr {$tail_v - $sa}] $sa]
+    set mim [dict get [gilds::tables::passive tt] mim_um2]
+    set crf2 [expr {$mim * 4.9 * 4.9}]
+    set ctail [expr {$mim * 6 * 6}]
+    # the bias resistor is far above the reactance at 2 GHz, so the share is
+    # the capacitive divider alone
+    set hand [expr {0.2 * $crf2 / ($crf2 + $ctail + [dict get $m1 cgg])}]
+    expr {abs([dict get $rf2 rf2_gate_v] / $hand - 1) < 0.02 ? "within" : "predicted [dict get $rf2 rf2_gate_v], hand calculation $hand"}
+} -result within
+
+test predict-rf2-steer "the RF2 steering is within 25 % of gm/ID of M1 times the RF2 at its gate" -body {
+    set ring [gilds::predict::ring tt $design 1.8 $vtune_1g]
+    dict with ring {}
+    set m1 [gilds::predict::device tt $design tail [expr {$vb2 - $sa}] [expr {$tail_v - $sa}] $sa]
+    set hand [expr {[dict get $m1 gm] / [dict get $m1 id] * [dict get $rf2 rf2_gate_v]}]
+    expr {abs([dict get $rf2 rf2_steer] / $hand - 1) < 0.25 ? "within" : "predicted [dict get $rf2 rf2_steer], hand calculation $hand"}
+} -result within
+
+test predict-rf2-range "the RF2 lock range at tt is the chain worked out in the test within 0.1 %" -body {
+    set ring [gilds::predict::ring tt $design 1.8 $vtune_1g]
+    # half the rest current of M5 in each of M1 and M3, steered at 2f
+    set tail_2f [expr {[dict get $ring inject_a] * [dict get $rf2 rf2_steer] / 2}]
+    dict with rf2 {}
+    set ratio [expr {$tail_2f * $into_pair * ($steer_first - $steer_third) / 2 / ($stage_a * $steer_first)}]
+    # two of the four stages injected: Adler's full range 2 * 2 * ratio / (2 Q)
+    set hand [expr {100 * 2 * $ratio / 1.0}]
+    list [expr {abs($lock_range_pct / $hand - 1) < 0.001 ? "within" : "predicted $lock_range_pct, hand calculation $hand"}] \
+        [expr {$lock_range_pct == [dict get $figures rf2_lock_range_pct]}] [dict get $figures rf2_pull_v]
+} -result {within 1 0}
+
 # M5 and M6 at a quarter of their width, as the fault m56_quarter plants them
 test predict-m56-quarter "at a quarter width the ring stops at every corner and VTUNE point, while the injection is not weaker" -body {
     set quarter $design

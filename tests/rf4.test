@@ -1,212 +1,13 @@
 source [file join [file dirname [info script]] lib.tcl]
-
-set design [gilds::design::read [file join $root designs pmilfd4.sized.tcl]]
-set deck [gilds::bench::lock $design rf4]
-set standin [read_text [file join $root tests cases standin_lock.spice]]
-
-# numbers of the bench and of the test conditions
-set input [dict get $gilds::bench::inputs rf4]
-set n [dict get $input n]
-set centre [dict get $input centre]
-set reach [dict get $input reach]
-set edge_runs [dict get $gilds::bench::lock edge]
-set step [expr {$centre * $reach / 2.0 ** $edge_runs}]
-set resolution [expr {[dict get $gilds::bench::lock drift] / double([dict get $gilds::bench::lock count] * $n)}]
-set conditions [gilds::sim::corner_params tt]
-set swing [expr {2 * [dict get $conditions rf4_amp]}]
-set vtune_lo [dict get $conditions vtune_lo]
-set vtune_hi [dict get $conditions vtune_hi]
-set last [expr {($vtune_hi - $vtune_lo) / 2.0 ** [dict get $gilds::bench::lock search]}]
-set first [expr {($vtune_lo + $vtune_hi) / 2}]
-
-proc row_limit {path name key} {
-    set text [read_text [file join $::root $path]]
-    foreach block [split [string map {{[[spec]]} \x01} $text] \x01] {
-        if {[regexp "\nname = \"$name\"\n" $block] && [regexp "\n$key = (-?\[0-9.\]+)" $block -> value]} {
-            return $value
-        }
-    }
-    error "$path has no $key for row $name"
-}
-set range_min [row_limit signoff/pmilfd4.limits.toml rf4_lock_range min]
-set centre_min [row_limit signoff/pmilfd4.toml rf4_centre min]
-set centre_max [row_limit signoff/pmilfd4.toml rf4_centre max]
-
-proc standin {args} {
-    fill $::standin [list f0 1.0 slope 0 pull 0 ain $::swing amp 0.3 ramp_ns 0.2 \
-        kinj 0 mdiv 4 kinj2 0 mdiv2 4.5] $args
-}
-
-# injection that gives a lock range of plus or minus half (Hz, at the input)
-proc strength {half ratio} {
-    expr {2.0 * $half / ($ratio * $::swing)}
-}
-
-# a stand-in without tuning slope whose true input edges are low and high
-proc between {low high args} {
-    standin f0 [expr {($low + $high) / 2 / $::n / 1e9}] kinj [strength [expr {($high - $low) / 2}] $::n] {*}$args
-}
-
-# a stand-in with a tuning slope in GHz/V, the centre locked exactly at
-# VTUNE vexact and a lock range of plus or minus half
-proc tuned {slope vexact half args} {
-    standin f0 [expr {$::centre / $::n / 1e9 - $slope * ($vexact - 0.3)}] slope $slope \
-        kinj [strength $half $::n] {*}$args
-}
-
-# true edges halfway between the frequencies that the edge bisection tries
-proc above {j} {
-    expr {$::centre + ($j + 0.5) * $::step}
-}
-proc below {j} {
-    expr {$::centre - ($j + 0.5) * $::step}
-}
-
-# the runs echoed by the bench, each as a dict
-proc runs {output} {
-    set result {}
-    foreach {line vtune freq ratio got bad drift locked} [regexp -all -inline -line \
-            {^rf4: vtune (\S+) V, input (\S+) GHz, ratio (\S+) over (\d+) cycles, (\d+) off by over \S+ of \d+, drift (\S+) input periods, locked (\d)$} $output] {
-        lappend result [dict create vtune $vtune input $freq ratio $ratio got $got bad $bad drift $drift locked $locked]
-    }
-    return $result
-}
-
-proc rf4 {netlist} {
-    lassign [run_bench $::deck $netlist] figures output
-    set result [dict create output $output runs [runs $output]]
-    foreach name {lock_lo_ghz lock_hi_ghz lock_range_pct centre_pct vtune_lock window_lo_v window_hi_v} {
-        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
-            error "the bench printed no single $name:\n[string range $output end-3000 end]"
-        }
-        dict set result $name [lindex [dict get $figures $name] 0]
-    }
-    return $result
-}
-
-# the run of the bench at input freq (Hz), or an empty dict
-proc run_at {result freq} {
-    foreach run [dict get $result runs] {
-        if {abs([dict get $run input] * 1e9 - $freq) < 1e4} {
-            return $run
-        }
-    }
-    return {}
-}
-
-proc any_locked {result} {
-    foreach run [dict get $result runs] {
-        if {[dict get $run locked]} {
-            return 1
-        }
-    }
-    return 0
-}
-
-proc failing {result} {
-    set values {}
-    foreach name {lock_lo_ghz lock_hi_ghz lock_range_pct centre_pct vtune_lock window_lo_v window_hi_v} {
-        lappend values [dict get $result $name]
-    }
-    expr {$values eq {0 0 0 99 0 0 0}}
-}
-
-# lock runs of the bench's own lock test at VTUNE fraction x, one for each
-# input frequency
-proc single {netlist x freqs} {
-    set text [string range $::deck 0 [string first ".control" $::deck]-1]
-    append text ".control\nset x = $x\nforeach f $freqs\n[gilds::bench::lockrun rf4 $::n]\nend\n.endc\n.end\n"
-    lassign [run_bench $text $netlist] figures output
-    runs $output
-}
-
-# what the bench must print for true edges low and high at the middle of
-# its window: the edge bisection with an exact lock test, each edge moved
-# inward by the resolution; a run within 0.45 of a step of an edge may go
-# either way, so a case that makes one is set up wrongly
-proc expected {low high} {
-    global centre reach step edge_runs resolution
-    set ea $centre
-    set eb [expr {$centre * (1 + $reach)}]
-    set la $centre
-    set lb [expr {$centre * (1 - $reach)}]
-    set highend 0
-    set lowend 0
-    for {set k 0} {$k < $edge_runs} {incr k} {
-        set f [expr {($ea + $eb) / 2}]
-        if {abs($f - $high) < 0.45 * $step} {
-            error "a run at [expr {$f / 1e9}] GHz lies too near the edge at [expr {$high / 1e9}] GHz"
-        }
-        if {$f < $high} {
-            set ea $f
-            incr highend
-        } else {
-            set eb $f
-        }
-        set f [expr {($la + $lb) / 2}]
-        if {abs($f - $low) < 0.45 * $step} {
-            error "a run at [expr {$f / 1e9}] GHz lies too near the edge at [expr {$low / 1e9}] GHz"
-        }
-        if {$f > $low} {
-            set la $f
-            incr lowend
-        } else {
-            set lb $f
-        }
-    }
-    set upper [expr {$ea * (1 - $resolution)}]
-    set lower [expr {$la * (1 + $resolution)}]
-    set middle [expr {($upper + $lower) / 2}]
-    dict create lo [expr {$lower / 1e9}] hi [expr {$upper / 1e9}] \
-        range [expr {($upper - $lower) / $middle * 100}] \
-        centre [expr {($middle - $centre) / ($upper - $lower) * 100}] \
-        highend $highend lowend $lowend
-}
-
-proc close_to {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-# printed edges, range and centre against the exact edge bisection
-proc as_expected {result low high} {
-    set model [expected $low $high]
-    list [close_to [dict get $result lock_lo_ghz] [dict get $model lo] 1e-5] \
-        [close_to [dict get $result lock_hi_ghz] [dict get $model hi] 1e-5] \
-        [close_to [dict get $result lock_range_pct] [dict get $model range] 1e-3] \
-        [close_to [dict get $result centre_pct] [dict get $model centre] 1e-3]
-}
-
-# a printed edge lies inside its true edge and by no more than a step and
-# the resolution
-proc inside {result low high} {
-    set hi [expr {[dict get $result lock_hi_ghz] * 1e9}]
-    set lo [expr {[dict get $result lock_lo_ghz] * 1e9}]
-    list [expr {$hi < $high}] [expr {$hi > $high - $::step - $::resolution * $high}] \
-        [expr {$lo > $low}] [expr {$lo < $low + $::step + $::resolution * $low}]
-}
-
-proc true_range {low high} {
-    expr {($high - $low) / (($high + $low) / 2) * 100}
-}
-
-proc true_centre {low high} {
-    expr {(($low + $high) / 2 - $::centre) / ($high - $low) * 100}
-}
-
-# how far centre_pct may print from true_centre when each edge comes in by
-# up to a step and the resolution
-proc centre_tolerance {low high} {
-    set margin [expr {$::step + $::resolution * $high}]
-    set range [expr {$high - $low - 2 * $margin}]
-    expr {($margin / 2 + abs([true_centre $low $high]) / 100 * 2 * $margin) / $range * 100}
-}
+set bench rf4
+source [file join [file dirname [info script]] lock.tcl]
 
 test rf4-range-above "a true range that clears the edge resolution prints above the limit" -body {
     set j 0
     while {[dict get [expected [below $j] [above $j]] range] <= $range_min + 0.05} {
         incr j
     }
-    set result [rf4 [between [below $j] [above $j]]]
+    set result [measure [between [below $j] [above $j]]]
     puts [format "rf4-range-above: true %.3f %%, printed %s %%" [true_range [below $j] [above $j]] [dict get $result lock_range_pct]]
     concat [as_expected $result [below $j] [above $j]] [expr {[dict get $result lock_range_pct] > $range_min}]
 } -result {1 1 1 1 1}
@@ -216,7 +17,7 @@ test rf4-range-below "a true range just under the limit prints under it" -body {
     while {[true_range [below [expr {$j + 1}]] [above [expr {$j + 1}]]] < $range_min} {
         incr j
     }
-    set result [rf4 [between [below $j] [above $j]]]
+    set result [measure [between [below $j] [above $j]]]
     puts [format "rf4-range-below: true %.3f %%, printed %s %%" [true_range [below $j] [above $j]] [dict get $result lock_range_pct]]
     concat [as_expected $result [below $j] [above $j]] [expr {[dict get $result lock_range_pct] < $range_min}]
 } -result {1 1 1 1 1}
@@ -236,7 +37,7 @@ test rf4-edge-next-step "true edges a tenth of a step past the last locked runs:
     set j 25
     set high [expr {$centre + ($j + 0.1) * $step}]
     set low [expr {$centre - ($j + 0.1) * $step}]
-    set result [rf4 [between $low $high]]
+    set result [measure [between $low $high]]
     set next_high [run_at $result [expr {$centre + ($j + 1) * $step}]]
     set next_low [run_at $result [expr {$centre - ($j + 1) * $step}]]
     concat [inside $result $low $high] [expr {[dict size $next_high] > 0 && ![dict get $next_high locked]}] \
@@ -247,7 +48,7 @@ test rf4-edge-resolution "true edges 0.3 of a step short of a run, which the loc
     set j 25
     set high [expr {$centre + ($j + 0.7) * $step}]
     set low [expr {$centre - ($j + 0.7) * $step}]
-    set result [rf4 [between $low $high]]
+    set result [measure [between $low $high]]
     foreach freq [list [expr {$centre + ($j + 1) * $step}] [expr {$centre - ($j + 1) * $step}]] {
         set run [run_at $result $freq]
         if {[dict size $run] > 0} {
@@ -259,7 +60,7 @@ test rf4-edge-resolution "true edges 0.3 of a step short of a run, which the loc
 
 test rf4-ratio-5 "a ring that locks by 5 at the first VTUNE of the search never counts as locked" -body {
     set netlist [standin f0 [expr {$centre / 5 / 1e9 - 0.5 * ($first - 0.3)}] slope 0.5 mdiv 5 kinj [strength 0.2e9 5]]
-    set result [rf4 $netlist]
+    set result [measure $netlist]
     set at_first [lindex [dict get $result runs] 0]
     list [failing $result] [any_locked $result] [close_to [dict get $at_first ratio] 5 0.01] \
         [regexp {no VTUNE of the search locks by 4, the last ratio seen was \S+} [dict get $result output]]
@@ -271,7 +72,7 @@ test rf4-ratio-4-5 "a lock by 4.5 inside the upper bracket is not counted" -body
     # edge is held to a step and 3 MHz
     set low [expr {$n * 0.965e9 - 0.2e9}]
     set high [expr {$n * 0.965e9 + 0.2e9}]
-    set result [rf4 [standin f0 0.965 kinj [strength 0.2e9 4] kinj2 [strength 0.05e9 4.5] mdiv2 4.5]]
+    set result [measure [standin f0 0.965 kinj [strength 0.2e9 4] kinj2 [strength 0.05e9 4.5] mdiv2 4.5]]
     set probe [run_at $result [expr {$centre * (1 + $reach / 2)}]]
     set hi [expr {[dict get $result lock_hi_ghz] * 1e9}]
     list [expr {[dict size $probe] > 0}] [close_to [dict get $probe ratio] 4.5 0.01] [dict get $probe locked] \
@@ -281,7 +82,7 @@ test rf4-ratio-4-5 "a lock by 4.5 inside the upper bracket is not counted" -body
 test rf4-no-injection "a ring that never locks prints failing values and the reason" -body {
     # free-running 1.0 GHz halfway between two runs of the search
     set vexact [expr {$vtune_lo + $last * (2 ** [dict get $gilds::bench::lock search] / 2 + 0.5)}]
-    set result [rf4 [tuned 0.5 $vexact 0]]
+    set result [measure [tuned 0.5 $vexact 0]]
     list [failing $result] [any_locked $result] \
         [regexp {no VTUNE of the search locks by 4, the last ratio seen was \S+} [dict get $result output]]
 } -result {1 0 1}
@@ -289,7 +90,7 @@ test rf4-no-injection "a ring that never locks prints failing values and the rea
 # a ring without injection that runs at exactly the centre over n passes the
 # lock test at the first search run, and the edges then close to nothing
 test rf4-free-running "a ring without injection at the centre over n at the first search run prints failing values" -body {
-    set result [rf4 [tuned 0.5 $first 0]]
+    set result [measure [tuned 0.5 $first 0]]
     set values {}
     foreach name {lock_lo_ghz lock_hi_ghz lock_range_pct centre_pct vtune_lock window_lo_v window_hi_v} {
         lappend values [dict get $result $name]
@@ -299,20 +100,20 @@ test rf4-free-running "a ring without injection at the centre over n at the firs
 
 test rf4-bracket "a range past the bracket on both sides prints the bracket and the notes" -body {
     set half [expr {1.25 * $reach * $centre}]
-    set result [rf4 [between [expr {$centre - $half}] [expr {$centre + $half}]]]
+    set result [measure [between [expr {$centre - $half}] [expr {$centre + $half}]]]
     set model [expected [expr {$centre - $half}] [expr {$centre + $half}]]
     concat [as_expected $result [expr {$centre - $half}] [expr {$centre + $half}]] \
         [dict get $model highend] [dict get $model lowend] \
-        [regexp {every step above the centre locked, so the upper edge is the end of the bracket and the range is understated} [dict get $result output]] \
-        [regexp {every step below the centre locked, so the lower edge is the end of the bracket and the range is understated} [dict get $result output]]
-} -result [list 1 1 1 1 $edge_runs $edge_runs 1 1]
+        [regexp {the end of the bracket above the centre locked, so the upper edge is the end of the bracket and the range is understated} [dict get $result output]] \
+        [regexp {the end of the bracket below the centre locked, so the lower edge is the end of the bracket and the range is understated} [dict get $result output]]
+} -result {1 1 1 1 1 1 1 1}
 
 test rf4-narrow-window "a VTUNE window narrower than the last search step, between two runs, gives no lock" -body {
     set slope 1.0
     set half 0.04e9
     set width [expr {2 * $half / $n / ($slope * 1e9)}]
     set vexact [expr {$vtune_lo + $last * (2 ** [dict get $gilds::bench::lock search] / 2 + 0.5)}]
-    set result [rf4 [tuned $slope $vexact $half]]
+    set result [measure [tuned $slope $vexact $half]]
     list [expr {$width < $last}] [failing $result] [any_locked $result] \
         [regexp {no VTUNE of the search locks by 4} [dict get $result output]]
 } -result {1 1 0 1}
@@ -325,7 +126,7 @@ test rf4-window-first "a window whose lower end is the first search run is worke
     set bottom [expr {$first - 0.8 * $step / $n / ($slope * 1e9)}]
     set top [expr {$bottom + $width}]
     set vexact [expr {($bottom + $top) / 2}]
-    set result [rf4 [tuned $slope $vexact $half]]
+    set result [measure [tuned $slope $vexact $half]]
     set vlock [dict get $result vtune_lock]
     set ring [expr {$n * ($centre / $n + $slope * 1e9 * ($vlock - $vexact))}]
     set low [expr {$ring - $half}]
@@ -341,7 +142,7 @@ test rf4-window-first "a window whose lower end is the first search run is worke
 test rf4-centre-above "a range that lies above the centre gives a positive centre_pct" -body {
     set low [below 22]
     set high [above 30]
-    set result [rf4 [between $low $high]]
+    set result [measure [between $low $high]]
     set exact [true_centre $low $high]
     puts [format "rf4-centre-above: true %.3f %%, printed %s %%" $exact [dict get $result centre_pct]]
     concat [as_expected $result $low $high] [expr {[dict get $result centre_pct] > 0}] \
@@ -351,7 +152,7 @@ test rf4-centre-above "a range that lies above the centre gives a positive centr
 test rf4-centre-below "a range that lies below the centre gives a negative centre_pct" -body {
     set low [below 30]
     set high [above 22]
-    set result [rf4 [between $low $high]]
+    set result [measure [between $low $high]]
     set exact [true_centre $low $high]
     puts [format "rf4-centre-below: true %.3f %%, printed %s %%" $exact [dict get $result centre_pct]]
     concat [as_expected $result $low $high] [expr {[dict get $result centre_pct] < 0}] \
@@ -365,7 +166,7 @@ test rf4-pull "the VTUNE of lock follows the pull of the ring by the input" -bod
     set unpulled 0.8
     set vexact [expr {$unpulled + $pull / $slope}]
     set netlist [tuned $slope $unpulled $half pull $pull]
-    set result [rf4 $netlist]
+    set result [measure $netlist]
     set vlock [dict get $result vtune_lock]
     set width [expr {2 * $half / $n / ($slope * 1e9)}]
     list [close_to $vlock $vexact [expr {$last / 2 + 1e-6}]] \

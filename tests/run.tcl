@@ -110,7 +110,7 @@ proc run {args} {
     }
 }
 
-suites {tests/rf4.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test}
+suites {tests/rf4.test tests/vstep.test tests/rf2.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test}
 
 step build {
     run make all

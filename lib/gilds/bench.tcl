@@ -478,19 +478,49 @@ namespace eval gilds::bench {
     variable lock {step_ps 20 start_ns 8 tail_ns 4 settle 10 count 10 tolerance 0.01 drift 0.025 search 5 edge 7}
 
     # the VTUNE search and each end of its window resolve the span to one
-    # part in 2^search, and each input edge takes edge runs between the
-    # centre and reach of it away
+    # part in 2^search; each input edge first tries the end of its bracket,
+    # reach of the centre away, and where that does not lock takes edge runs
+    # of bisection between the centre and that end
+    #
+    # ends 1 makes each end of the VTUNE window first try the last point
+    # that its bisection reaches if every run locks, the end of the search
+    # span, and stop there if it locks; a window that lies inside the span
+    # pays one run more. The RF2 window spans the whole search at every
+    # corner, and the RF4 window does not
     variable inputs {
-        rf4 {n 4 centre 4e9 reach 0.2 amp rf4_amp nodes {RF4P RF4N 0 0}}
-        rf2 {n 2 centre 2e9 reach 0.35 amp rf2_amp nodes {0 0 RF2P RF2N}}
+        rf4 {n 4 centre 4e9 reach 0.2 amp rf4_amp nodes {RF4P RF4N 0 0} ends 0}
+        rf2 {n 2 centre 2e9 reach 0.35 amp rf2_amp nodes {0 0 RF2P RF2N} ends 1}
     }
+
+    # the supply step: VDD steps down once the lock test has passed and back
+    # up window output cycles later, and the lock test runs again over the
+    # last cycles of each window; a run that slips or ends a window unlocked
+    # moves VTUNE toward the middle of the lock window, at most moves times
+    variable supply {window 200 last 20 moves 2}
 }
 
-# one run of a lock bench at VTUNE fraction $x and input $f, which sets the
-# vectors alive, locked, slow (the output slower than the input over n),
-# vnow, ratio and drift; vectors made after a tran belong to its plot and
-# vanish at the next one, so the search keeps its state in variables
+# one run of a lock bench at VTUNE fraction $x and input $f, as long as the
+# lock test needs
 proc gilds::bench::lockrun {name n} {
+    variable lock
+    dict with lock {
+        set text [string map [list @n $n @step $step_ps @start $start_ns @settle $settle @count $count] {  alterparam vfrac = $x
+  alterparam fin = $f
+  reset
+  let stopnow = @start * 1e-9 + (@settle + @count + 1) * @n / $f
+  set stoptime = "$&stopnow"
+  tran @stepp $stoptime
+  let tend = $stoptime}]
+    }
+    return $text\n[locktest $name $n]
+}
+
+# the lock test of the run just made, with its amplitude read over the
+# tail_ns before tend: it sets the vectors alive, locked, slow (the output
+# slower than the input over n), vnow, ratio, drift and tprev, the time of
+# the last crossing read; vectors made after a tran belong to its plot and
+# vanish at the next one, so a search keeps its state in variables
+proc gilds::bench::locktest {name n} {
     variable lock
     variable observe
     set view [dict get $observe core]
@@ -499,17 +529,10 @@ proc gilds::bench::lockrun {name n} {
         for {set k [expr {$settle + 1}]} {$k <= $settle + $count} {incr k} {
             lappend rises $k
         }
-        return [string map [list @name $name @n $n @step $step_ps @start $start_ns @tail $tail_ns \
+        return [string map [list @name $name @n $n @start $start_ns @tail $tail_ns \
             @settle $settle @count $count @rises $rises @tolerance $tolerance @drift $drift \
-            @signal [dict get $view signal] @least [dict get $view least]] {  alterparam vfrac = $x
-  alterparam fin = $f
-  reset
-  let stopnow = @start * 1e-9 + (@settle + @count + 1) * @n / $f
-  set stoptime = "$&stopnow"
-  tran @stepp $stoptime
-  let tin = 1 / $f
-  let tstop = $stoptime
-  let from = tstop - @tail * 1e-9
+            @signal [dict get $view signal] @least [dict get $view least]] {  let tin = 1 / $f
+  let from = tend - @tail * 1e-9
   let seen = @signal
   let alive = 1
   let locked = 0
@@ -520,9 +543,10 @@ proc gilds::bench::lockrun {name n} {
   let bad = 0
   let tfull = -1
   let t0 = -1
-  meas tran top max seen from=$&from to=$&tstop
-  meas tran bottom min seen from=$&from to=$&tstop
-  meas tran vnow avg v(VTUNE) from=0 to=$&tstop
+  let tprev = -1
+  meas tran top max seen from=$&from to=$&tend
+  meas tran bottom min seen from=$&from to=$&tend
+  meas tran vnow avg v(VTUNE) from=0 to=$&tend
   let amp = (top - bottom) / 2
   let full = 0.8 * amp
   if amp < @least
@@ -566,6 +590,57 @@ proc gilds::bench::lockrun {name n} {
     }
 }
 
+# the VTUNE search at the centre frequency, a bisection directed by the
+# ratio: it leaves found, x and vfound where a run locks, and sets fail
+# where the first run gives no full swing or no run locks
+proc gilds::bench::search {name n centre} {
+    variable lock
+    set map [list @name $name @n $n @centre $centre @search [dict get $lock search]]
+    set text [string map $map {set found = 0
+set steps = 0
+set a = 0
+set b = 1
+set f = @centre
+while $steps < @search
+  let value = ($a + $b) / 2
+  set x = "$&value"
+  let value = $steps + 1
+  set steps = "$&value"
+  let value = $runs + 1
+  set runs = "$&value"}]
+    append text \n[lockrun $name $n]\n
+    append text [string map $map {  if alive = 0
+    echo "@name: no full swing within the start allowance at VTUNE $&vnow V, so the search has no direction and nothing is measured"
+    set fail = 1
+    break
+  end
+  if locked = 1
+    set found = 1
+    set vfound = "$&vnow"
+    break
+  end
+  if slow = 1
+    set a = $x
+  else
+    set b = $x
+  end
+end
+if $fail = 0 & $found = 0
+  echo "@name: no VTUNE of the search locks by @n, the last ratio seen was $&ratio"
+  set fail = 1
+end}]
+}
+
+# the input sources and the core of a bench driven at one port pair
+proc gilds::bench::driven {design input} {
+    dict with input {}
+    lassign $nodes p1 n1 p2 n2
+    set plus [expr {$p1 ne "0" ? $p1 : $p2}]
+    set minus [expr {$n1 ne "0" ? $n1 : $n2}]
+    join [list "vinp $plus 0 sin(0 {$amp} {fin})" "vinn $minus 0 sin(0 {-$amp} {fin})" \
+        [dut $design [join $nodes]] [kick]] \n
+}
+
 # a lock bench: the VTUNE window of the centre frequency by a bisection
 # directed by the ratio, then both input edges at its middle
 proc gilds::bench::lock {design name} {
@@ -573,28 +648,21 @@ proc gilds::bench::lock {design name} {
     variable inputs
     set input [dict get $inputs $name]
     dict with input {}
-    lassign $nodes p1 n1 p2 n2
     set lines [list [header "pmilfd4_core $name lock bench"]]
     lappend lines ".param vfrac=0.5 fin=$centre"
     lappend lines [sources vdd {vtune_lo + (vtune_hi - vtune_lo) * vfrac}]
-    set plus [expr {$p1 ne "0" ? $p1 : $p2}]
-    set minus [expr {$n1 ne "0" ? $n1 : $n2}]
-    lappend lines "vinp $plus 0 sin(0 {$amp} {fin})" "vinn $minus 0 sin(0 {-$amp} {fin})"
-    lappend lines [dut $design [join $nodes]]
-    lappend lines [kick]
+    lappend lines [driven $design $input]
     lappend lines {.control}
     dict with lock {
         set map [list @name $name @n $n @centre $centre @reach $reach @search $search @edge $edge \
             @count $count @drift $drift]
-        lappend lines [string map $map {set fail = 0
-set part = 0
-set runs = 0
-set steps = 0
+        lappend lines {set fail = 0
+set runs = 0}
+        lappend lines "* VTUNE search"
+        lappend lines [search $name $n $centre]
+        lappend lines [string map $map {set part = 9
 set k = 0
-set a = 0
-set b = 1
 set x = 0.5
-set f = @centre
 set wsteps = 0
 set wa = 0
 set wb = 0
@@ -604,6 +672,19 @@ set xwork = 0.5
 set vwork = 0
 set vlo = 0
 set vhi = 0
+if $found = 1
+  set wa = $a
+  set wb = $x
+  set vlo = $vfound
+  set ua = $x
+  set ub = $b
+  set vhi = $vfound
+  set xwork = $x
+  set vwork = $vfound
+  let counted = @search - $steps
+  set wsteps = "$&counted"
+  set part = 1
+end
 set ea = @centre
 let value = @centre * (1 + @reach)
 set eb = "$&value"
@@ -611,8 +692,9 @@ set la = @centre
 let value = @centre * (1 - @reach)
 set lb = "$&value"
 set highend = 0
-set lowend = 0}]
-        lappend lines "* search, window ends, centre and edges, a run each time round"
+set lowend = 0
+set tried = 0}]
+        lappend lines "* window ends, centre and edges, a run each time round"
         lappend lines [string map $map {while $part < 9
   if $part = 1 & $k >= $wsteps
     set part = 2
@@ -621,12 +703,22 @@ set lowend = 0}]
   if $part = 2 & $k >= $wsteps
     set part = 3
   end}]
-        # the search and the two window ends each try the middle of their bracket
-        foreach {part low high} {0 a b 1 wa wb 2 ua ub} {
-            lappend lines [string map [list @part $part @low $low @high $high] {  if $part = @part
+        # the two window ends each try the middle of their bracket
+        foreach {part low high bad good} {1 wa wb wa wb 2 ua ub ub ua} {
+            set text [string map [list @part $part @low $low @high $high] {  if $part = @part
     let value = ($@low + $@high) / 2
     set x = "$&value"
   end}]
+            if {$ends} {
+                set text [string map [list @part $part @low $low @high $high @bad $bad @good $good] {  if $part = @part
+    let value = ($@low + $@high) / 2
+    if $k = 0 & $tried = 0
+      let value = $@bad + ($@good - $@bad) / 2 ^ $wsteps
+    end
+    set x = "$&value"
+  end}]
+            }
+            lappend lines $text
         }
         lappend lines [string map $map {  if $part = 3
     let value = ($wb + $ua) / 2
@@ -637,57 +729,28 @@ set lowend = 0}]
     set x = $xwork
     let value = ($ea + $eb) / 2
     set f = "$&value"
+    if $k = 0
+      set f = $eb
+    end
   end
   if $part = 5
     set x = $xwork
     let value = ($la + $lb) / 2
     set f = "$&value"
+    if $k = 0
+      set f = $lb
+    end
   end
   let value = $runs + 1
   set runs = "$&value"}]
         lappend lines [lockrun $name $n]
         lappend lines [string map $map {  if alive = 0
-    if $part = 0
-      echo "@name: no full swing within the start allowance at VTUNE $&vnow V, so the search has no direction and nothing is measured"
-      set fail = 1
-      set part = 9
-    else
-      echo "@name: no full swing within the start allowance at VTUNE $&vnow V, counted as not locked"
-    end
+    echo "@name: no full swing within the start allowance at VTUNE $&vnow V, counted as not locked"
   end
   set was = $part
-  let value = $k + 1
-  if $was = 0
-    let counted = $steps + 1
-    set steps = "$&counted"
-    if locked = 1
-      set wa = $a
-      set wb = $x
-      set vlo = "$&vnow"
-      set ua = $x
-      set ub = $b
-      set vhi = "$&vnow"
-      set xwork = $x
-      set vwork = "$&vnow"
-      let counted = @search - $steps
-      set wsteps = "$&counted"
-      set k = 0
-      set part = 1
-    else
-      if slow = 1
-        set a = $x
-      else
-        set b = $x
-      end
-      if $steps >= @search
-        echo "@name: no VTUNE of the search locks by @n, the last ratio seen was $&ratio"
-        set fail = 1
-        set part = 9
-      end
-    end
-  end}]
+  let value = $k + 1}]
         foreach {part good bad end} {1 wb wa vlo 2 ua ub vhi} {
-            lappend lines [string map [list @part $part @good $good @bad $bad @end $end] {  if $was = @part
+            set text [string map [list @part $part @good $good @bad $bad @end $end] {  if $was = @part
     set k = "$&value"
     if locked = 1
       set @good = $x
@@ -696,6 +759,28 @@ set lowend = 0}]
       set @bad = $x
     end
   end}]
+            if {$ends} {
+                set text [string map [list @part $part @good $good @bad $bad @end $end] {  if $was = @part
+    set k = "$&value"
+    if locked = 1
+      set @good = $x
+      set @end = "$&vnow"
+      if $tried = 0
+        set k = $wsteps
+      end
+    else
+      set @bad = $x
+      if $tried = 0
+        set k = 0
+      end
+    end
+    set tried = 1
+    if $k >= $wsteps
+      set tried = 0
+    end
+  end}]
+            }
+            lappend lines $text
         }
         lappend lines [string map $map {  if $was = 3
     if locked = 1
@@ -712,12 +797,15 @@ set lowend = 0}]
     set k = "$&value"
     if locked = 1
       set @good = $f
-      let counted = $@ends + 1
-      set @ends = "$&counted"
+      if $k = 1
+        set @ends = 1
+        set k = 0
+        set part = @next
+      end
     else
       set @bad = $f
     end
-    if $k >= @edge
+    if $k > @edge
       set k = 0
       set part = @next
     end
@@ -726,11 +814,11 @@ set lowend = 0}]
         lappend lines end
         lappend lines "* figures, each edge moved inward by the resolution of the lock test"
         lappend lines [string map $map {if $fail = 0
-  if $highend = @edge
-    echo "@name: every step above the centre locked, so the upper edge is the end of the bracket and the range is understated"
+  if $highend = 1
+    echo "@name: the end of the bracket above the centre locked, so the upper edge is the end of the bracket and the range is understated"
   end
-  if $lowend = @edge
-    echo "@name: every step below the centre locked, so the lower edge is the end of the bracket and the range is understated"
+  if $lowend = 1
+    echo "@name: the end of the bracket below the centre locked, so the lower edge is the end of the bracket and the range is understated"
   end
   let upper = $ea * (1 - @drift / (@count * @n))
   let lower = $la * (1 + @drift / (@count * @n))
@@ -765,5 +853,175 @@ end
 .endc
 .end}]
     }
+    return [join $lines \n]\n
+}
+
+# the supply step bench: locked by n at the centre at the first VTUNE of the
+# search that locks, VDD steps down by vstep and back up, and the phase of
+# every output crossing against the input, from its locked value before the
+# step, is read in input periods; a slip is a whole input period moved,
+# decided at half of one, and move (V) is the VTUNE step toward the middle
+# of the lock window
+proc gilds::bench::vstep {design move} {
+    variable lock
+    variable inputs
+    variable supply
+    set input [dict get $inputs rf4]
+    set n [dict get $input n]
+    set centre [dict get $input centre]
+    set period [expr {$n / $centre}]
+    dict with lock {}
+    dict with supply {}
+    set down [format %.6g [expr {$start_ns * 1e-9 + ($settle + $count + 1) * $period}]]
+    set up [format %.6g [expr {$down + $window * $period}]]
+    set stop [format %.6g [expr {$up + ($window + 1) * $period}]]
+    set first [expr {$settle + $count}]
+    set most [expr {$first + 2 * $window + 40}]
+    set failing [expr {2 * $window * $n}]
+    set period [format %.6g $period]
+
+    set lines [list [header "pmilfd4_core supply step bench"]]
+    lappend lines ".param vfrac=0.5 fin=$centre vshift=0"
+    lappend lines [sources vdd {vtune_lo + (vtune_hi - vtune_lo) * vfrac + vshift} \
+        "pwl(0 {vdd} $down {vdd} {$down + tedge} {vdd - vstep} $up {vdd - vstep} {$up + tedge} {vdd})"]
+    lappend lines [driven $design $input]
+    lappend lines {.control}
+    lappend lines {set fail = 0
+set runs = 0}
+    lappend lines "* VTUNE search"
+    lappend lines [search vstep $n $centre]
+
+    set map [list @n $n @step $step_ps @stop $stop @down $down @up $up @first $first @most $most \
+        @last $last @tolerance $tolerance @drift $drift @moves $moves @move $move @failing $failing \
+        @period $period]
+    lappend lines [string map $map {set shift = 0
+set moves = 0
+set done = $fail
+set figure = @failing}]
+    lappend lines "* runs through the step, moved toward the middle of the window at most @moves times"
+    lappend lines [string map $map {while $done = 0
+  alterparam vfrac = $x
+  alterparam vshift = $shift
+  alterparam fin = $f
+  reset
+  let value = $runs + 1
+  set runs = "$&value"
+  tran @stepp @stop
+  let tend = @down}]
+    lappend lines [locktest vstep $n]
+    lappend lines [string map $map {  if locked = 0
+    echo "vstep: not locked before the step at VTUNE $&vnow V, so no slip can be counted"
+    set figure = @failing
+    set done = 1
+  else}]
+
+    # crossings after the last one of the lock test, each with its phase
+    lappend lines [string map $map {    let times = vector(@most) * 0
+    let phase = vector(@most) * 0
+    let level = 0
+    let slips = 0
+    let slipsdown = 0
+    let sense = 0
+    let worst = 0
+    let last1 = 0
+    let last2 = 0
+    set k = @first
+    let times[@first] = tprev
+    while $k < @most - 1
+      let value = $k + 1
+      set k = "$&value"
+      let tc = -1
+      meas tran tc when seen=0 rise=$k td=$&tfull
+      if tc < 0
+        break
+      end
+      let times[$k] = tc
+      let d = (tc - tprev - ($k - @first) * @n * tin) / tin
+      let phase[$k] = d
+      let now = floor(d + 0.5)
+      let moved = abs(now - level)
+      if moved > 0 & sense = 0
+        let sense = now - level
+      end
+      let slips = slips + moved
+      if tc <= @up
+        let slipsdown = slipsdown + moved
+        let last1 = $k
+      else
+        let last2 = $k
+      end
+      if abs(d) > worst
+        let worst = abs(d)
+      end
+      let level = now
+    end}]
+
+    # the lock test over the last cycles of each window, whose last
+    # crossing must come within an output period of its end
+    foreach {ok at from end} [list ok1 last1 $first $up ok2 last2 last1 $stop] {
+        set rises {}
+        for {set j 1} {$j <= $last} {incr j} {
+            lappend rises $j
+        }
+        lappend lines [string map [concat [list @ok $ok @at $at @from $from @end $end @rises $rises] $map] {    let @ok = 0
+    if @at - @last >= @from & @at > 0
+      if times[@at] > @end - 1.5 * @period
+        let @ok = 1
+      end
+      foreach j @rises
+        let here = @at - @last + $j
+        let gap = times[here] - times[here - 1]
+        if abs(gap - @n * tin) > @tolerance * @n * tin
+          let @ok = 0
+        end
+      end
+      let moved = phase[@at] - phase[@at - @last]
+      if abs(moved) >= @drift
+        let @ok = 0
+      end
+    end}]
+    }
+
+    lappend lines [string map $map {    let slipsup = slips - slipsdown
+    echo "vstep: VTUNE $&vnow V, $&slipsdown slips after the step down and $&slipsup after the step up, phase at most $&worst input periods from its locked value, lock test over the last @last cycles $&ok1 down and $&ok2 up"
+    if slips = 0 & ok1 = 1 & ok2 = 1
+      set figure = 0
+      set done = 1
+    else
+      if slips > 0
+        set figure = "$&slips"
+      else
+        set figure = @failing
+        if ok1 = 0
+          let sense = phase[last1]
+        else
+          let sense = phase[last2]
+        end
+      end
+      if $moves >= @moves | sense = 0
+        set done = 1
+      else
+        let value = $moves + 1
+        set moves = "$&value"
+        if sense > 0
+          let value = $shift + @move
+        else
+          let value = $shift - @move
+        end
+        set shift = "$&value"
+        echo "vstep: the divider lost lock through the step, so VTUNE moves by $shift V from the first VTUNE that locked"
+      end
+    end
+  end
+end}]
+    lappend lines [string map $map {echo "vstep: $runs runs"
+if $figure = @failing
+  echo "vstep: the bench could not show lock through the step, so it prints the input periods of both windows"
+else
+  echo "phase_max = $&worst"
+end
+echo "slips = $figure"
+.endc
+.end}]
     return [join $lines \n]\n
 }

@@ -5,7 +5,7 @@ namespace eval gilds::compare {
     variable rows {
         tuning_low fmin_ghz tuning_high fmax_ghz
         core_current core_ma_max m56_saturation m56_margin_mv
-        rf4_lock_range lock_range_pct
+        rf4_lock_range lock_range_pct rf2_lock_range rf2_lock_range_pct
     }
     variable logs {
         tuning {
@@ -17,11 +17,15 @@ namespace eval gilds::compare {
     variable figures {
         point_ghz_0 point_ghz_1 point_ghz_2 point_ghz_3 point_ghz_4 point_ghz_5 point_ghz_6
         fmin_ghz fmax_ghz core_ma_max m56_margin_mv vtune_1g push_pct lock_range_pct pull_v
+        rf2_lock_range_pct
     }
 
-    # the failing values of the rf4 bench, which are measurements and not
-    # errors; a lock range of 0 is a miss, and so is the pull at its corner
-    variable zero {lock_range_pct vtune_lock}
+    # the failing values of the rf4 and rf2 benches, which are measurements
+    # and not errors; a lock range of 0 is a miss, and so is the pull at its
+    # corner. The RF2 pull is not compared: the rf2 bench's VTUNE window
+    # spans the whole search at every corner of the sign-off run, so its
+    # VTUNE of lock is the middle of the search and no pull
+    variable zero {lock_range_pct vtune_lock rf2_lock_range_pct}
 
     # the pull (vtune_lock less vtune_1g) can take either sign
     variable signed {pull_v}

@@ -307,29 +307,64 @@ proc gilds::predict::inject {corner design vdd vtune swing} {
         [dict get $m1 cgg] [resistance $corner $design rgate] [expr {2 * $out}]]}]
     set tail [steer $corner $design tail $vb2 [expr {2 * $gate_2f}] $inject_a $tail_v]
 
-    # the difference product at 2f in each tail device, and its share into
-    # the pair against the tail node capacitance
+    # the difference product at 2f in each tail device, carried into the
+    # stages, each of them injected
     set current_2f [expr {$current_4f * $into_tail * [dict get $tail first] / 4}]
+    dict merge $result [dict create current_4f_a $current_4f into_tail $into_tail tail_2f_v [dict get $pair source_2f] \
+        gate_2f_v $gate_2f steer_tail [dict get $tail first]] [mix $corner $design $ring $m1 $pair $current_2f $stages]
+}
+
+# a 2f current in the tail devices of injected of the stages, its share
+# into the pair against the tail node capacitance, mixed by the pair with f:
+# the part in quadrature with the stage's own fundamental, at its largest,
+# over that fundamental, and Adler's range from the effective Q of the ring
+proc gilds::predict::mix {corner design ring m1 pair current_2f injected} {
+    variable centre_hz
+    variable ratio
+    variable stages
+    dict with ring {}
+    set out [expr {$centre_hz / $ratio}]
     set device [device $corner $design pair $vgs_pair $vgs_pair $tail_v]
     set conductance [expr {2 * ([dict get $device gm] + [dict get $device gmb] + [dict get $device gds])}]
     set node [expr {2 * ([dict get $device cgs] + [dict get $device csb]) + [dict get $m1 cdb] + [dict get $m1 cgg]}]
     set into_pair [share $conductance [dict get $m1 gds] $node [expr {2 * $out}]]
-
-    # the pair mixes it with f; the part in quadrature with the stage's own
-    # fundamental, at its largest, over that fundamental
     set first [dict get $pair first]
     set third [dict get $pair third]
     set strength [expr {$current_2f * $into_pair * ($first - $third) / (2 * $stage_a * $first)}]
-
-    # effective Q of the ring from the slope of its loop phase, and Adler's
-    # range for every stage injected alike
     set pi [expr {acos(-1)}]
     set quality [expr {$stages * sin(2 * $pi / $stages) / 4}]
-    set range [expr {100 * $stages * $strength / $quality}]
+    set range [expr {100 * $injected * $strength / $quality}]
+    dict create alive 1 current_2f_a $current_2f into_pair $into_pair steer_first $first steer_third $third \
+        strength $strength quality $quality lock_range_pct $range
+}
 
-    dict merge $result [dict create alive 1 current_4f_a $current_4f into_tail $into_tail tail_2f_v [dict get $pair source_2f] \
-        gate_2f_v $gate_2f steer_tail [dict get $tail first] current_2f_a $current_2f into_pair $into_pair \
-        steer_first $first steer_third $third strength $strength quality $quality lock_range_pct $range]
+# the RF2 injection at one VTUNE, RF4 at rest: RF2 reaches the gates of M1
+# and M3 through crf2 against their gate capacitance, the tail capacitor to
+# the tail node and the bias resistor, and steers the rest current of M5
+# between them at 2f; only stages 1 and 3 are injected. The rest point of
+# the ring does not move, since the mean currents of M1 and M3 stay those
+# of M5, so the predicted pull is none
+proc gilds::predict::inject2 {corner design vdd vtune} {
+    variable centre_hz
+    variable ratio
+    set ring [ring $corner $design $vdd $vtune]
+    set out [expr {$centre_hz / $ratio}]
+    set result [dict create stage_a [dict get $ring stage_a] gain [dict get $ring gain] freq_hz [dict get $ring freq_hz]]
+    set amplitude [amplitude $corner $design $ring]
+    dict set result amp_v $amplitude
+    if {$amplitude == 0} {
+        return [dict merge $result {alive 0 lock_range_pct 0}]
+    }
+    dict with ring {}
+    set m1 [device $corner $design tail [expr {$vb2 - $sa}] [expr {$tail_v - $sa}] $sa]
+    set amp [dict get [gilds::sim::corner_params $corner] rf2_amp]
+    set gate [expr {$amp * [coupled [capacitance $corner $design crf2] \
+        [expr {[dict get $m1 cgg] + [capacitance $corner $design ctail]}] [resistance $corner $design rgate] [expr {2 * $out}]]}]
+    set tail [steer $corner $design tail $vb2 [expr {2 * $gate}] $inject_a $tail_v]
+    set current_2f [expr {$inject_a * [dict get $tail first] / 2}]
+    set pair [steer $corner $design pair $cm $amplitude [expr {2 * $stage_a}] $cm]
+    dict merge $result [dict create rf2_gate_v $gate rf2_steer [dict get $tail first]] \
+        [mix $corner $design $ring $m1 $pair $current_2f 2]
 }
 
 # amplitude of RF4 at the gates of M5 and M6 at a rest point
@@ -441,11 +476,35 @@ proc gilds::predict::locked {corner design vtune_1g} {
     dict with lock {}
     set pull [expr {$vtune_lock > 0 ? $vtune_lock - $vtune_1g : 0}]
     set ghz [expr {$centre_hz / 1e9}]
+    set window [window $corner $design $vtune_lock $swing_v $lock_range_pct]
+    set vdd [dict get [gilds::tables::corners] $corner vdd]
+    set rf2 [inject2 $corner $design $vdd $vtune_1g]
     set edges [expr {$lock_range_pct > 0 ? [list [expr {$ghz * (1 - $lock_range_pct / 200)}] \
         [expr {$ghz * (1 + $lock_range_pct / 200)}]] : {0 0}}]
     dict merge [dict create vtune_lock $vtune_lock pull_v $pull lock_range_pct $lock_range_pct \
         lock_lo_ghz [lindex $edges 0] lock_hi_ghz [lindex $edges 1] alive $alive amp_v $amp_v \
-        gain_lock $gain strength $strength] [modulation $corner $design $vtune_1g]
+        gain_lock $gain strength $strength window_v $window rf2_lock_range_pct [dict get $rf2 lock_range_pct] \
+        rf2_pull_v 0 rf2_strength [expr {[dict exists $rf2 strength] ? [dict get $rf2 strength] : 0}]] \
+        [modulation $corner $design $vtune_1g]
+}
+
+# the VTUNE window in which the centre frequency locks: the lock range at
+# the output over the slope of the pulled ring's frequency against VTUNE,
+# read 10 mV either side of the lock point
+proc gilds::predict::window {corner design vtune swing range} {
+    variable centre_hz
+    variable ratio
+    if {$vtune <= 0 || $range <= 0} {
+        return 0
+    }
+    set vdd [dict get [gilds::tables::corners] $corner vdd]
+    set high [dict get [ring $corner $design $vdd [expr {$vtune + 0.01}] $swing] freq_hz]
+    set low [dict get [ring $corner $design $vdd [expr {$vtune - 0.01}] $swing] freq_hz]
+    set slope [expr {($high - $low) / 0.02}]
+    if {$slope <= 0} {
+        return 0
+    }
+    expr {$range / 100.0 * $centre_hz / $ratio / $slope}
 }
 
 # the lock figures of a ring that has no 1.0 GHz point, its injection
@@ -453,7 +512,7 @@ proc gilds::predict::locked {corner design vtune_1g} {
 proc gilds::predict::unlocked {corner design} {
     set params [gilds::sim::corner_params $corner]
     set middle [expr {([dict get $params vtune_lo] + [dict get $params vtune_hi]) / 2.0}]
-    dict merge {vtune_lock 0 pull_v 0 lock_range_pct 0 lock_lo_ghz 0 lock_hi_ghz 0 alive 0 amp_v 0 gain_lock 0 strength 0} \
+    dict merge {vtune_lock 0 pull_v 0 lock_range_pct 0 lock_lo_ghz 0 lock_hi_ghz 0 alive 0 amp_v 0 gain_lock 0 strength 0 window_v 0 rf2_lock_range_pct 0 rf2_pull_v 0 rf2_strength 0} \
         [modulation $corner $design $middle]
 }
 
@@ -482,7 +541,9 @@ proc gilds::predict::table {predictions} {
         {amp_v "ring amplitude at the lock point, V" %.3f} {gain_lock "stage gain at the lock point" %.2f} \
         {strength "injection over stage fundamental" %.4f} {lock_range_pct "RF4 lock range %" %.1f} \
         {lock_lo_ghz "RF4 lower edge GHz" %.3f} {lock_hi_ghz "RF4 upper edge GHz" %.3f} \
-        {vtune_lock "VTUNE of lock, V" %.3f} {pull_v "pull, VTUNE of lock less of 1.0 GHz, V" %.3f}
+        {vtune_lock "VTUNE of lock, V" %.3f} {pull_v "pull, VTUNE of lock less of 1.0 GHz, V" %.3f} \
+        {window_v "VTUNE window of RF4 lock, V" %.3f} {rf2_strength "RF2 injection over stage fundamental" %.4f} \
+        {rf2_lock_range_pct "RF2 lock range %" %.1f} {rf2_pull_v "RF2 pull, V" %.3f}
     set lines [list "| figure | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"]
     foreach row $rows {
         lassign $row name label form

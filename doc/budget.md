@@ -170,3 +170,26 @@ The unit test files run side by side since then, as many at a time as `nproc` re
 | whole run | 75 min 53 s, 124 CPU-minutes |
 
 The spec part took 2,290 s here against the 866 s of the project's CI on the same benches. The CI's machine therefore did the same work 2.6 times as fast, through faster cores, more of them, or both; its core count was not read. The hour is held to the project's CI, which took 54 min 29 s. Two cores of this machine would need about a fifth less work to fit in it.
+
+## The rf2 and vstep benches
+
+Both benches run the extracted core at the 20 ps step that the rf4 work chose, and both reuse its lock run: 8 ns of start allowance and 21 cycles of the divided input, 29 ns at 4.0 GHz by 4 or 2.0 GHz by 2.
+
+- rf2: the VTUNE search (1 run at every corner, since its first run locks), one run for each end of the VTUNE window, one at the window's middle and one at each end of the 35 % bracket, all of which locked: 6 runs and 180 simulated ns a corner (four of 29 ns at 2.0 GHz, 40 ns at 1.30 GHz and 24 ns at 2.70 GHz). A window inside the span would cost 4 runs more for each end, and an edge inside the bracket 7 runs more.
+- vstep: one search run of 29 ns and one run through the step of 430 ns (the lock test, two windows of 200 output cycles and one cycle more): 459 simulated ns a corner. A move costs 430 ns more, and the bench allows two; a search that needs all 5 runs costs 116 ns more.
+
+Two counts were cut to pay for them, without dropping a corner, a window or an edge step that measures anything. Each input edge of the lock benches first tries the end of its bracket and takes its 7 bisection steps only where that end does not lock, which halved the rf4 runs at ss_cold and ff_cold (12 runs against 24 to 26) and the runs of `tail_wire_open_lock` where its range reaches the bracket. Each end of the RF2 window first tries the end of the search span, which halved the rf2 bench (6 runs against 12 with the plain bisection, with the same figures at every corner); the rf4 bench keeps the plain bisection, since its window lies inside the span at every corner and the first try would cost a run more.
+
+The times of each corner's ngspice process in the sign-off run of the tree of this change (`signoff run -j 5` on a copy of the working tree, 2026-12-24, sharing the machine with unit test files and single-bench `signoff sim` runs, so slower than alone), in seconds:
+
+| run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tuning | 121 | 138 | 149 | 147 | 120 |
+| states | 578 | 567 | 553 | 575 | 534 |
+| rf4 (runs) | 263 (19) | 171 (12) | 355 (26) | 151 (12) | 362 (26) |
+| rf2, 12 runs before the window ends tried the span's ends | 184 | 196 | 148 | 195 | 151 |
+| rf2, 6 runs (`signoff sim`, five corners at once) | 102 | 109 | 87 | 108 | 93 |
+| vstep | 157 | 177 | 168 | 147 | 184 |
+| fault tail_wire_open_lock (rf4, runs) | 373 (26) | 629 (19) | 685 (26) | 575 (12) | 454 (26) |
+
+A lock run with both edges bisected is 26 runs and one with both edges at the bracket 12, so the bracket ends saved 14 runs at ss_cold and at ff_cold in the rf4 bench, and 7 at ss_cold and 14 at ff_cold in `tail_wire_open_lock`: 49 runs of about 30 simulated ns. The vstep bench costs 0.32 s to 0.40 s a simulated ns here, the cost of the other lock benches. With the machine shared as it was, the times of one bench vary by up to a factor of 2 between runs (`tail_wire_open_lock` at ff_cold took 575 s for 12 runs while five rf2 runs shared the machine), so the two-core CI run below stands for the budget.

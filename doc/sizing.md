@@ -53,7 +53,7 @@ Against the first hand sizes the fixed share is 0.65 um long instead of 0.6 um a
 
 ## Predictions against the extracted core
 
-`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest, followed by the RF4 figures of the section on the lock range and pull. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner, or when the predicted pull has the wrong sign. The tuning bench prints each point as `point_ghz_K` for it. In the run named above, which had no rf4 bench, every prediction was within a factor of 1.35:
+`gilds predict` prints the ring delay and frequency at the seven VTUNE points of the tuning bench, fmin, fmax, the VTUNE of the 1.0 GHz point, the core current, the stage gain at both ends of VTUNE, the supply pushing for 100 mV (the frequency at the 1.0 GHz point with VDD 100 mV up and down, the larger change) and the margin of M5 and M6 above saturation at rest, followed by the RF4 figures of the section on the lock range and pull, the VTUNE window of RF4 lock (the predicted range at the output over the slope of the pulled ring against VTUNE, from which the vstep bench takes its move) and the RF2 figures of the section on RF2. The pushing comes from the same operating point at the moved VDD, through the output conductance of every device in the tables. No constant is fitted to ngspice results. `gilds compare` runs after `signoff run` in `make test` and fails when any prediction is more than a factor of 2 from the extracted figure at any corner, or when the predicted pull has the wrong sign. The tuning bench prints each point as `point_ghz_K` for it. In the run named above, which had no rf4 bench, every prediction was within a factor of 1.35:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The margins are 11.3 % on tuning_low at ss_cold and 20.4 % on tuning_high at ss_
 
 ## Supply pushing
 
-The plan asks for pushing below a third of the RF4 half range. The extracted core moves by 1.3 % to 2.7 % for 100 mV. Against an 8 % range that budget would be about 1.3 %, but the measured RF4 ranges (the section on the lock range) give a third of the half range of 3.5 % at ss_hot, 4.5 % at ff_hot and at least 6.3 % at the other corners, and the pushing lies inside it at every corner. Whether the divider holds lock through the supply step is the vstep bench's, which is not built. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.3 % for the present sizes (the ratio table above) but does not size against the pushing yet.
+The plan asks for pushing below a third of the RF4 half range. The extracted core moves by 1.3 % to 2.7 % for 100 mV. Against an 8 % range that budget would be about 1.3 %, but the measured RF4 ranges (the section on the lock range) give a third of the half range of 3.5 % at ss_hot, 4.5 % at ff_hot and at least 6.3 % at the other corners, and the pushing lies inside it at every corner. The vstep bench holds the divider locked by 4 at 4.0 GHz while VDD steps down by 100 mV with a 100 ps edge and back up 200 output cycles later, and counts the input periods by which the output crossings move against the input (the section on the supply step). It counted none at any corner. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.3 % for the present sizes (the ratio table above) but does not size against the pushing yet.
 
 ## RF4 lock range and pull
 
@@ -138,6 +138,61 @@ An edge marked bracket locked at every step, so the range there is at least the 
 The pull is predicted low at every corner, by a factor of 0.52 at ss_hot, just inside the limit. The measured VTUNE of lock is the middle of a window whose ends are resolved to 37.5 mV, so it carries up to about 19 mV of its own error.
 
 With the wire from t1 to ctail4 opened (the layout patch of the LVS fault, entry `tail_wire_open_lock`), the same run measured 32.8 % at tt, 39.3 % at ss_cold, 17.0 % at ss_hot, 39.6 % at ff_cold and 20.4 % at ff_hot. Three of the four 2f drives of the tail ring still steer the M5 and M6 current, and the range stays far above the 8 % of rf4_lock_range, so that row cannot catch the open wire and LVS alone does. The entry stays in `signoff/pending` with these figures.
+
+## RF2 lock range and pull
+
+RF2 (rf2_amp of the limits file, 0.2 V peak per side) reaches the gates of M1 and M3 through crf2. The rf2 bench drives RF2P and RF2N with RF4 at rest, seeks the VTUNE window of 2.0 GHz and then each edge by 7 bisection steps between 2.0 GHz and 35 % away, and reads the lock by 2 with the same lock test as the rf4 bench.
+
+The prediction (`gilds::predict::inject2`) follows the rf4 chain from its fourth step, at the free-running 1.0 GHz point:
+
+1. RF2 at the gate of M1 is the share A ω Cc R / √(1 + (ω R (Cc + Cg))²) at 2.0 GHz, with Cg the gate capacitance of M1 and the tail capacitor ctail, whose far end sits on the low-impedance tail node: 76 mV to 77 mV at every corner.
+2. M1 and M3 are a differential pair on sa that carries the rest current of M5. RF2 drives their gates in antiphase with twice that amplitude, and the steered share has a first harmonic S1 at 2f of 0.58 (ss_hot) to 0.79 (ff_cold) (solved from the tables as in step 4 of the rf4 chain). Each of M1 and M3 then carries a 2f current i2 = I5 S1 / 2, with I5 the current of M5 at rest.
+3. Steps 5 to 7 of the rf4 chain carry i2 into the pair and give the injection K of one stage. RF2 injects stages 1 and 3 only, so Adler's full range is 100 · 2 K / Q percent, with Q = 1 for four stages.
+4. The mean currents of M1 and M3 remain those of M5, so the rest point of the ring does not move and the predicted pull is none.
+
+`gilds predict` gave for the present sizes:
+
+| corner | K | RF2 lock range % |
+|---|---|---|
+| tt | 0.381 | 76.1 |
+| ss_cold | 0.428 | 85.5 |
+| ss_hot | 0.302 | 60.4 |
+| ff_cold | 0.450 | 90.1 |
+| ff_hot | 0.329 | 65.8 |
+
+K of 0.3 to 0.45 is far beyond the weak injection of Adler's equation, so these are estimates only.
+
+In the sign-off run of the tree of this change (`signoff run -j 5` on a copy of the working tree, 2026-12-24, before its commit) the rf2 bench locked at both ends of its bracket at every corner: edges 1.302 GHz and 2.697 GHz, a range of 69.8 % (at least), centre −0.06 %. Every run of its VTUNE search locked too, so the window of 2.0 GHz spans the whole search, 0.3375 V to 1.4625 V, and the bench works at its middle, 0.9 V. rf2_lock_range (20 %) and the project's goal of 40 % are met at every corner, by a lower bound. The comparison of the predicted range (60 % to 90 %) with 69.8 % is a comparison with a lower bound, so `gilds compare` holds the RF2 range to a factor of 2 of that bound (ratios 0.87 at ss_hot to 1.29 at ff_cold) and does not decide it. Nor can the pull be measured: with the window over the whole search, `vtune_lock` of the rf2 bench is the middle of the search at every corner. Both stay open under `gilds:sizing` in `signoff/pending`.
+
+A run outside CI widened the bracket to find the true range: the generated rf2 deck with 80 % in place of 35 % at both ends of the bracket, edited in a copy of the tree and run by `signoff sim signoff/pmilfd4.toml rf2` at five corners (2026-12-24). The edge steps are then 12.5 MHz.
+
+| corner | lower edge GHz | upper edge GHz | lock range % | centre % | predicted over measured |
+|---|---|---|---|---|---|
+| tt | 1.064 | 3.421 | 105.1 | 10.3 | 0.72 |
+| ss_cold | 0.914 | 3.596 (bracket) | 119.0 (at least) | 9.5 | 0.72 |
+| ss_hot | 1.114 | 3.021 | 92.3 | 3.5 | 0.65 |
+| ff_cold | 1.026 | 3.596 (bracket) | 111.2 (at least) | 12.1 | 0.81 |
+| ff_hot | 1.252 | 3.159 | 86.5 | 10.8 | 0.76 |
+
+The prediction reads 0.65 to 0.76 of the measured range where both edges were found, within the factor of 2, and low as the RF4 pull is. At ss_cold and ff_cold the upper edge still lies at the bracket, and since a range can't exceed 200 % the ratio there lies between 0.43 and 0.81, which this run does not decide. The whole VTUNE span locks at 2.0 GHz at every corner in this run too.
+
+## Supply step
+
+The vstep bench locks the core by 4 at 4.0 GHz at the first VTUNE of the rf4 search that passes the lock test, then steps VDD down by vstep (100 mV) with an edge of tedge (100 ps) once the lock test has passed, holds it for 200 output cycles, steps it back up and runs 200 more. It reads the phase of every output crossing against the input in input periods, from the last crossing of the lock test, and counts a slip each time the phase rounded to whole input periods changes. The lock test runs again over the last 20 cycles of each window, whose last crossing must come within 1.5 output periods of the window's end. A slip or a failed window moves VTUNE toward the middle of the lock window, up where the output runs late and down where it runs early, by 0.05 V, a quarter of the narrowest predicted VTUNE window of RF4 lock (0.208 V at ff_hot, `gilds predict`), at most twice. The bench prints 0 only if the divider was locked before the step and neither window slipped or failed, and 1,600 (the input periods of both windows) with the reason where it cannot measure.
+
+In the sign-off run of the tree of this change named in the section on RF2, every corner locked at the first search run, VTUNE 0.9 V, and counted no slip:
+
+| corner | pushing % for 100 mV | a third of the RF4 half range % | slips | phase at most, input periods |
+|---|---|---|---|---|
+| tt | 1.77 | 6.35 | 0 | 0.022 |
+| ss_cold | 2.69 | 6.65 | 0 | 0.013 |
+| ss_hot | 1.56 | 3.48 | 0 | 0.033 |
+| ff_cold | 2.27 | 6.65 | 0 | 0.021 |
+| ff_hot | 1.29 | 4.49 | 0 | 0.022 |
+
+The phase moves by at most a thirtieth of an input period, against the half period at which a slip is counted. At 0.9 V the ring sits well inside its VTUNE window at every corner (the rf4 windows of the same run lie between 0.60 V and 1.125 V), and the pushing is under half of a third of the RF4 half range at every corner (at ss_cold and ff_cold that third rests on a range at the bracket and is a lower bound), so the load bias needed no change for this step. The fixed share and the VTUNE transconductor, whose output conductance the section on supply pushing names as the cause of the pushing, were left as sized.
+
+The project's goal is no slip for a 150 mV step. `signoff sim signoff/pmilfd4.toml vstep --at vstep=0.15` on the same tree (2026-12-24, outside CI) counted none at any corner; the phase moved by at most 0.036 (tt), 0.026 (ss_cold), 0.055 (ss_hot), 0.029 (ff_cold) and 0.035 (ff_hot) input periods, again at VTUNE 0.9 V.
 
 ## Tail ring and headroom
 
