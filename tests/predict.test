@@ -141,6 +141,25 @@ test predict-rf2-range "the RF2 lock range at tt is the chain worked out in the 
         [expr {$lock_range_pct == [dict get $figures rf2_lock_range_pct]}] [dict get $figures rf2_pull_v]
 } -result {within 1 0}
 
+test predict-vstep-move "the supply step's move is a quarter of the narrowest predicted VTUNE window, rounded down to 5 mV" -body {
+    set narrowest 1e99
+    foreach corner [dict keys [gilds::tables::corners]] {
+        set values [expr {$corner eq "tt" ? $figures : [gilds::predict::corner $corner $design]}]
+        set narrowest [expr {min($narrowest, [dict get $values window_v])}]
+    }
+    set move [dict get $gilds::bench::supply move]
+    list [expr {$narrowest > 0}] [expr {$move <= $narrowest / 4 && $move > $narrowest / 4 - 0.005}]
+} -result {1 1}
+
+test predict-window "the predicted VTUNE window at tt is the lock range at the output over the slope of the pulled ring within 2 %" -body {
+    set swing [dict get $lock swing_v]
+    set vlock [dict get $lock vtune_lock]
+    set below [dict get [gilds::predict::ring tt $design 1.8 [expr {$vlock - 0.05}] $swing] freq_hz]
+    set above [dict get [gilds::predict::ring tt $design 1.8 [expr {$vlock + 0.05}] $swing] freq_hz]
+    set hand [expr {[dict get $figures lock_range_pct] / 100 * 1e9 / (($above - $below) / 0.1)}]
+    expr {abs([dict get $figures window_v] / $hand - 1) < 0.02 ? "within" : "predicted [dict get $figures window_v], hand calculation $hand"}
+} -result within
+
 # M5 and M6 at a quarter of their width, as the fault m56_quarter plants them
 test predict-m56-quarter "at a quarter width the ring stops at every corner and VTUNE point, while the injection is not weaker" -body {
     set quarter $design

@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # that takes the ring out of lock for the low window, and a shift of the
 # phase that the outputs show
 set design [gilds::design::read [file join $root designs pmilfd4.sized.tcl]]
-set move 0.05
-set deck [gilds::bench::vstep $design $move]
+set deck [gilds::bench::vstep $design]
 set standin [read_text [file join $root tests cases standin_lock.spice]]
 set n [dict get $gilds::bench::inputs rf4 n]
 set centre [dict get $gilds::bench::inputs rf4 centre]
@@ -141,10 +140,12 @@ test vstep-windows "the step down comes after the lock test and each window last
         [regexp "tran 20p \[0-9.e-\]+\n" $deck]
 } -result {1 1 1}
 
-test vstep-committed "the committed vstep bench is the one the template writes with the move that gilds benches printed" -body {
-    set text [read_text [file join $root benches vstep.sp]]
-    regexp {let value = \$shift \+ (\S+)\n} $text -> committed
-    expr {[gilds::bench::vstep $design $committed] eq $text}
+test vstep-committed "the committed vstep bench is the one the template writes" -body {
+    expr {[read_text [file join $root benches vstep.sp]] eq $deck}
 } -result 1
+
+test vstep-move "the bench moves VTUNE by the move of the supply settings" -body {
+    list [dict get $gilds::bench::supply move] [regexp {let value = \$shift \+ 0.05\n} $deck] [regexp {let value = \$shift - 0.05\n} $deck]
+} -result {0.05 1 1}
 
 cleanupTests

@@ -495,8 +495,11 @@ namespace eval gilds::bench {
     # the supply step: VDD steps down once the lock test has passed and back
     # up window output cycles later, and the lock test runs again over the
     # last cycles of each window; a run that slips or ends a window unlocked
-    # moves VTUNE toward the middle of the lock window, at most moves times
-    variable supply {window 200 last 20 moves 2}
+    # moves VTUNE toward the middle of the lock window by move (V), at most
+    # moves times; move is a quarter of the narrowest VTUNE window of RF4
+    # lock that gilds predict gives over the corners (0.208 V at ff_hot),
+    # rounded down to 5 mV, which the test predict-vstep-move holds
+    variable supply {window 200 last 20 moves 2 move 0.05}
 }
 
 # one run of a lock bench at VTUNE fraction $x and input $f, as long as the
@@ -860,9 +863,10 @@ end
 # search that locks, VDD steps down by vstep and back up, and the phase of
 # every output crossing against the input, from its locked value before the
 # step, is read in input periods; a slip is a whole input period moved,
-# decided at half of one, and move (V) is the VTUNE step toward the middle
+# decided at half of one, and move of the supply settings is the VTUNE step
+# toward the middle
 # of the lock window
-proc gilds::bench::vstep {design move} {
+proc gilds::bench::vstep {design} {
     variable lock
     variable inputs
     variable supply

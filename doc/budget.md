@@ -193,3 +193,32 @@ The times of each corner's ngspice process in the sign-off run of the tree of th
 | fault tail_wire_open_lock (rf4, runs) | 373 (26) | 629 (19) | 685 (26) | 575 (12) | 454 (26) |
 
 A lock run with both edges bisected is 26 runs and one with both edges at the bracket 12, so the bracket ends saved 14 runs at ss_cold and at ff_cold in the rf4 bench, and 7 at ss_cold and 14 at ff_cold in `tail_wire_open_lock`: 49 runs of about 30 simulated ns. The vstep bench costs 0.32 s to 0.40 s a simulated ns here, the cost of the other lock benches. With the machine shared as it was, the times of one bench vary by up to a factor of 2 between runs (`tail_wire_open_lock` at ff_cold took 575 s for 12 runs while five rf2 runs shared the machine), so the two-core CI run below stands for the budget.
+
+## Two-core run on commit d9293bf, alone
+
+`.ci/run` on a fresh clone of commit d9293bf (the rf2 and vstep benches) with an empty HOME under `taskset -c 0,1`, 2026-12-24, with the other six cores idle but for two unit test files run one at a time on cores of their own: 169 passed, 0 failed, SIGNOFF OPEN.
+
+| part | wall time |
+|---|---|
+| unit test files side by side, build, table, sizing and prediction tests, `gilds compare`, extraction and the start-up test | 981 s |
+| spec (tuning, headroom, states, rf4, rf2 and vstep at five corners) | 2,573 s |
+| faults | 1,360 s |
+| whole run | 82 min 16 s (4,936 s) |
+
+The times of each corner's ngspice process, in seconds:
+
+| run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tuning | 109 | 95 | 105 | 115 | 116 |
+| rf4 (runs) | 240 (19) | 163 (12) | 317 (26) | 145 (12) | 316 (26) |
+| rf2, 6 runs | 77 | 83 | 82 | 73 | 81 |
+| vstep, 2 runs | 181 | 173 | 148 | 146 | 133 |
+| states | 394 | 427 | 340 | 428 | 410 |
+| fault tail_wire_open_lock (rf4, runs) | 540 (26) | 244 (19) | 556 (26) | 382 (12) | 408 (26) |
+| fault pmos_load_double (tuning) | 130 | 59 | 141 | 143 | 136 |
+| fault held_kick (states) | 80 | 43 | 96 | 97 | 74 |
+| fault m56_quarter (rf4) | 23 | 14 | 16 | 19 | 23 |
+
+rf2 and vstep took 1,177 CPU-s at five corners (396 and 781), about 590 s of wall time on two cores. Against the run of commit c855304 the spec part took 283 s longer and the faults 257 s shorter, where the bracket ends cut `tail_wire_open_lock` at ff_cold and ss_cold, and the rest of the run 110 s longer, for the rf2 and vstep test files, the RF2 and window predictions and a `gilds predict` over every corner that `gilds benches` then ran to find the move of the vstep bench. The next commit takes that move from the bench settings, where the test `predict-vstep-move` holds it to a quarter of the narrowest predicted window, so the build and the three fault builds that write benches no longer run the predictions.
+
+The project's CI has not run this commit. Scaled as the run of commit c855304 scaled (its spec part 0.378 of the time here, the rest 1.06 of it), this run would take about 58 minutes there, inside the hour by about 2 minutes. The VSS mesh of the extracted core, which the plan's section on simulation cost names, remains the lever that would give the hour room again.
