@@ -122,7 +122,9 @@ proc single {netlist x freqs} {
 # its window: each edge tried at the end of its bracket and, where that does
 # not lock, by bisection with an exact lock test, each moved inward by the
 # resolution; a run within 0.45 of a step of an edge may go either way, so a
-# case that makes one is set up wrongly
+# case that makes one is set up wrongly. That holds for the rf4 bench; at the
+# rf2 bench's step the lock test passed a run half a step outside an edge
+# (tests/rf2.test), so its range cases do not use this model
 proc expected {low high} {
     global centre reach step edge_runs resolution
     set edges {}

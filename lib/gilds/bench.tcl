@@ -961,7 +961,7 @@ set figure = @failing}]
     end}]
 
     # the lock test over the last cycles of each window, whose last
-    # crossing must come within an output period of its end
+    # crossing must come within 1.5 output periods of its end
     foreach {ok at from end} [list ok1 last1 $first $up ok2 last2 last1 $stop] {
         set rises {}
         for {set j 1} {$j <= $last} {incr j} {

@@ -222,3 +222,7 @@ The times of each corner's ngspice process, in seconds:
 rf2 and vstep took 1,177 CPU-s at five corners (396 and 781), about 590 s of wall time on two cores. Against the run of commit c855304 the spec part took 283 s longer and the faults 257 s shorter, where the bracket ends cut `tail_wire_open_lock` at ff_cold and ss_cold, and the rest of the run 110 s longer, for the rf2 and vstep test files, the RF2 and window predictions and a `gilds predict` over every corner that `gilds benches` then ran to find the move of the vstep bench. The next commit takes that move from the bench settings, where the test `predict-vstep-move` holds it to a quarter of the narrowest predicted window, so the build and the three fault builds that write benches no longer run the predictions.
 
 The project's CI has not run this commit. Scaled as the run of commit c855304 scaled (its spec part 0.378 of the time here, the rest 1.06 of it), this run would take about 58 minutes there, inside the hour by about 2 minutes. The VSS mesh of the extracted core, which the plan's section on simulation cost names, remains the lever that would give the hour room again.
+
+## Two-core run on commit 78512b6, alone
+
+The same `.ci/run` on a fresh clone of commit 78512b6 (the vstep move from the bench settings, so the builds run no predictions) under `taskset -c 0,1`, 2026-12-24 and 25, with the other six cores idle: 172 passed, 0 failed, SIGNOFF OPEN, the same figures as the run of commit d9293bf. It took 81 min 25 s (4,885 s): the spec part 2,636 s, the faults 1,400 s and the rest about 835 s, about 145 s less than before. Scaled as above, about 58 minutes on the project's CI.
