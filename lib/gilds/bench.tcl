@@ -706,22 +706,18 @@ set tried = 0}]
   if $part = 2 & $k >= $wsteps
     set part = 3
   end}]
-        # the two window ends each try the middle of their bracket
-        foreach {part low high bad good} {1 wa wb wa wb 2 ua ub ub ua} {
-            set text [string map [list @part $part @low $low @high $high] {  if $part = @part
-    let value = ($@low + $@high) / 2
-    set x = "$&value"
-  end}]
-            if {$ends} {
-                set text [string map [list @part $part @low $low @high $high @bad $bad @good $good] {  if $part = @part
-    let value = ($@low + $@high) / 2
-    if $k = 0 & $tried = 0
+        # the two window ends each try the middle of their bracket; with ends
+        # 1 the first run of each tries the end of the search span instead
+        set first_try [expr {$ends ? {    if $k = 0 & $tried = 0
       let value = $@bad + ($@good - $@bad) / 2 ^ $wsteps
     end
-    set x = "$&value"
-  end}]
-            }
-            lappend lines $text
+} : ""}]
+        foreach {part low high bad good} {1 wa wb wa wb 2 ua ub ub ua} {
+            lappend lines [string map [list @part $part @low $low @high $high @bad $bad @good $good] \
+                [string map [list @try $first_try] {  if $part = @part
+    let value = ($@low + $@high) / 2
+@try    set x = "$&value"
+  end}]]
         }
         lappend lines [string map $map {  if $part = 3
     let value = ($wb + $ua) / 2
@@ -752,38 +748,34 @@ set tried = 0}]
   end
   set was = $part
   let value = $k + 1}]
-        foreach {part good bad end} {1 wb wa vlo 2 ua ub vhi} {
-            set text [string map [list @part $part @good $good @bad $bad @end $end] {  if $was = @part
-    set k = "$&value"
-    if locked = 1
-      set @good = $x
-      set @end = "$&vnow"
-    else
-      set @bad = $x
-    end
-  end}]
-            if {$ends} {
-                set text [string map [list @part $part @good $good @bad $bad @end $end] {  if $was = @part
-    set k = "$&value"
-    if locked = 1
-      set @good = $x
-      set @end = "$&vnow"
-      if $tried = 0
+        # with ends 1 a first run that locks ends its part at once, and one
+        # that does not starts the bisection of the part afresh
+        if {$ends} {
+            set outcome [list @ongood {      if $tried = 0
         set k = $wsteps
       end
-    else
-      set @bad = $x
-      if $tried = 0
+} @onbad {      if $tried = 0
         set k = 0
       end
-    end
-    set tried = 1
+} @after {    set tried = 1
     if $k >= $wsteps
       set tried = 0
     end
-  end}]
-            }
-            lappend lines $text
+}]
+        } else {
+            set outcome {@ongood {} @onbad {} @after {}}
+        }
+        foreach {part good bad end} {1 wb wa vlo 2 ua ub vhi} {
+            lappend lines [string map [list @part $part @good $good @bad $bad @end $end] \
+                [string map $outcome {  if $was = @part
+    set k = "$&value"
+    if locked = 1
+      set @good = $x
+      set @end = "$&vnow"
+@ongood    else
+      set @bad = $x
+@onbad    end
+@after  end}]]
         }
         lappend lines [string map $map {  if $was = 3
     if locked = 1
@@ -795,13 +787,13 @@ set tried = 0}]
     set k = 0
     set part = 4
   end}]
-        foreach {part good bad ends next} {4 ea eb highend 5 5 la lb lowend 9} {
-            lappend lines [string map [list @part $part @good $good @bad $bad @ends $ends @next $next @edge $edge] {  if $was = @part
+        foreach {part good bad atend next} {4 ea eb highend 5 5 la lb lowend 9} {
+            lappend lines [string map [list @part $part @good $good @bad $bad @atend $atend @next $next @edge $edge] {  if $was = @part
     set k = "$&value"
     if locked = 1
       set @good = $f
       if $k = 1
-        set @ends = 1
+        set @atend = 1
         set k = 0
         set part = @next
       end
@@ -864,8 +856,7 @@ end
 # every output crossing against the input, from its locked value before the
 # step, is read in input periods; a slip is a whole input period moved,
 # decided at half of one, and move of the supply settings is the VTUNE step
-# toward the middle
-# of the lock window
+# toward the middle of the lock window
 proc gilds::bench::vstep {design} {
     variable lock
     variable inputs
@@ -962,11 +953,11 @@ set figure = @failing}]
 
     # the lock test over the last cycles of each window, whose last
     # crossing must come within 1.5 output periods of its end
+    set rises {}
+    for {set j 1} {$j <= $last} {incr j} {
+        lappend rises $j
+    }
     foreach {ok at from end} [list ok1 last1 $first $up ok2 last2 last1 $stop] {
-        set rises {}
-        for {set j 1} {$j <= $last} {incr j} {
-            lappend rises $j
-        }
         lappend lines [string map [concat [list @ok $ok @at $at @from $from @end $end @rises $rises] $map] {    let @ok = 0
     if @at - @last >= @from & @at > 0
       if times[@at] > @end - 1.5 * @period
