@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan named eleven failing cases, a second review of the plan added two more, the review of the revised lock measurement added six (14 to 19), and the table-based sizing added one (20). Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
+The review of the plan named eleven failing cases, a second review of the plan added two more, the review of the revised lock measurement added six (14 to 19), and the review of the extracted core added one (20). The rows keep the numbers of the shared review. The table-based sizing added a row of the project's own (P1). Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,11 @@ The review of the plan named eleven failing cases, a second review of the plan a
      - The states came from the kick source, not the circuit. Written as a pulse of width 0, the kick stayed at its peak for the whole run, because ngspice takes that width as the stop time. Every kick is now a current triangle of 20 ps, and from such kicks, a common-mode kick and a VDD ramp the core settles to one state at every corner and VTUNE point.
      - rows ``state_spread`` and ``state_offset`` at every corner; fault ``held_kick``; tests ``states-*``
    * - 20
+     - The supply and bias routing of the extracted core moved its rest point: VDD inside the core sat up to 16 mV below its pin and VSS up to 17 mV above, because the core current returned round the tap rings, and IBIAS and vlg moved by 18 mV and 19 mV. The extracted netlist held 1,844 resistors on VSS, and a probe with that net shorted ran a transient in a third of the time.
+     - high
+     - The core current returns over a ground bus, a ground bar and a metal 3 trunk, and comes from a metal 3 supply bar and a column beside each load; every tap ring is tied once and carries no supply current, and the DC current of vlg no longer flows where the load gates take their voltage (``doc/layout.md``). The supply wiring now sits within 0.4 mV of VDD and 0.9 mV of VSS. The nets still move by up to 21 mV through the drain and source resistance that extraction gives each device, so the rest-point check stays open in ``signoff/pending``. The VSS net now extracts with 1,273 resistors, and ``doc/budget.md`` sets the cost a simulated ns against the netlist of commit 81c3632.
+     - step ``restcheck`` in ``make test`` (tests ``restcheck-*``), open as ``gilds:restcheck``; ``gilds cost`` (tests ``cost-*``)
+   * - P1
      - Sizes derived from interpolated device tables can be off wherever the tables or their interpolation are.
      - medium
      - The tables are swept from the kit's combined library at every corner, and a table that is missing, cut, of another corner or garbled is refused with its file and line. One test holds the interpolated ID, gm, gds and gate capacitance of each device to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. ``gilds compare`` then holds every prediction to the extracted figure within a factor of 2 at every corner.

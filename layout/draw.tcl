@@ -86,6 +86,26 @@ proc draw::via {name x y} {
     square $name $x $y $size
 }
 
+# a via over a whole rectangle, which the kit's output rules cut into an array
+proc draw::via_block {name x1 y1 x2 y2} {
+    variable cut
+    lassign [dict get $cut $name] below above size low high
+    set grow [expr {($low - $size) / 2.0}]
+    rect $below [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    set grow [expr {($high - $size) / 2.0}]
+    rect $above [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $name $x1 $y1 $x2 $y2
+}
+
+# a stack of via blocks from one metal up to another
+proc draw::stack_block {from to x1 y1 x2 y2} {
+    set order {li m1 m2 m3 m4 m5}
+    set names {mcon via1 via2 via3 via4}
+    for {set level [lsearch $order $from]} {$level < [lsearch $order $to]} {incr level} {
+        via_block [lindex $names $level] $x1 $y1 $x2 $y2
+    }
+}
+
 # a stack of vias from one metal up to another
 proc draw::stack {from to x y} {
     set order {li m1 m2 m3 m4 m5}

@@ -142,6 +142,7 @@ proc plan_x {} {
     set at(dnwell) [expr {$at(core) + 0.41 + 0.3 + 1.03}]
     set at(ntap) [expr {$at(dnwell) - 0.255}]
     set at(load) [expr {$at(dnwell) + 0.155 + 0.4 - [foot load 0]}]
+    set at(vdd_column) [expr {$at(dnwell) + 0.155 + 0.3}]
     set at(vlg) [expr {$at(load) + [foot load 2] + 0.35}]
     set at(nwell) [expr {$at(vlg) + 0.5}]
 }
@@ -165,24 +166,33 @@ proc plan_y {} {
     set at(rowT2) [expr {$at(rowT1) - $tail - 0.5}]
     set at(rowI) [expr {$at(rowT2) - $tail - 0.5}]
 
+    # ground bus under the injection row, which its sources sit on, and a ground bar
+    # under the bias row for the bias sources
     set bias 0
     foreach name {tune fixed bias mirror gbias} {
         set bias [expr {max($bias, [height_of [dict get $plan($name) foot]])}]
     }
-    set at(rowB) [expr {$at(rowI) - $tail / 2.0 - 0.6 - $bias / 2.0}]
-    set at(core_bottom) [expr {$at(rowB) - $bias / 2.0 - 0.45}]
+    set at(bus_top) [expr {$at(rowI) - $tail / 2.0}]
+    set at(bus_low) [expr {$at(bus_top) - 1.0}]
+    set at(rowB) [expr {$at(bus_low) - 0.3 - $bias / 2.0}]
+    set at(bar_top) [expr {$at(rowB) - $bias / 2.0 - 0.25}]
+    set at(bar_low) [expr {$at(bar_top) - 0.6}]
+    set at(core_bottom) [expr {$at(bar_low) - 0.25}]
     set at(cross) [expr {$at(top) + 0.6}]
     set at(cross_top) [expr {$at(cross) + 0.5}]
     set at(core_top) [expr {$at(cross_top) + 0.16 + 0.4}]
     set at(dn_top) [expr {$at(core_top) + 0.41 + 0.3 + 1.03}]
     set at(dn_bottom) [expr {$at(core_bottom) - 0.41 - 0.3 - 1.03}]
 
-    # p-type band under the ring, upside down so the sources meet the ring's n-tap
+    # p-type band under the ring, upside down so the sources meet the supply bar
+    # that runs between the band and the ring's n-tap
     set band 0
     foreach name {replica pdiode psource} {
         set band [expr {max($band, [height_of [dict get $plan($name) foot]])}]
     }
-    set at(rowP) [expr {$at(dn_bottom) - 0.095 - 0.3 - $band / 2.0}]
+    set at(band_bar_top) [expr {$at(dn_bottom) - 0.095 - 0.2}]
+    set at(band_bar_low) [expr {$at(band_bar_top) - 0.5}]
+    set at(rowP) [expr {$at(band_bar_low) - $band / 2.0}]
     set at(band_bottom) [expr {$at(rowP) - $band / 2.0}]
     set at(vlg_line) [expr {$at(band_bottom) - 0.14 - 0.15}]
     set at(res1) [expr {$at(vlg_line) - 0.15 - 0.8}]
@@ -212,9 +222,11 @@ proc stage_rows {} {
             draw::vwire m2 $xl $ydrain [mid_y $loadbar] 0.32
             draw::via via1 $xl [mid_y $loadbar]
 
-            # load source to the ring's n-tap, gate to vlg
+            # load source up to the supply column, clear of the ring's n-tap; gate to vlg
             lassign [dict get $l sbar] sx1 sy1 sx2 sy2
-            draw::rect m1 $at(ntap) $sy1 $sx2 $sy2
+            set x $at(vdd_column)
+            draw::rect m1 [expr {$x - 0.14}] [expr {$sy2 - 0.7}] $sx2 $sy2
+            draw::stack_block m1 m3 [expr {$x - 0.14}] [expr {$sy2 - 0.7}] [expr {$x + 0.14}] $sy2
             lassign [dict get $l gate] gx gy
             draw::hwire m1 $gx $at(vlg) $gy 0.29
             draw::via via1 $at(vlg) $gy
@@ -299,7 +311,7 @@ proc tail_rows {} {
         draw::via via1 $at(sb) [mid_y $bar]
         draw::vwire m2 $at(sb) [mid_y $bar] [mid_y [dict get $t1 sbar]] $wire
         set bar [dict get $in sbar]
-        draw::rect m1 [lindex $bar 2] [lindex $bar 1] [expr {$at(core) + 0.2}] [lindex $bar 3]
+        draw::rect m1 [lindex $bar 0] $at(bus_low) [lindex $bar 2] [lindex $bar 3]
         set at(bus_bottom) [mid_y [dict get $t2 dbar]]
 
         # gates out to their feeders, which run down to the resistor rows
@@ -323,12 +335,13 @@ proc bias_row {} {
             set pins($name) [draw::mos $dev($name) $at(${name}_x) $at(rowP) w 0.32 1]
         }
 
-        # sources on the p-tap ring, all but the transconductor's
-        set ring [expr {$at(core_bottom) - 0.2}]
+        # sources on the ground bar, all but the transconductor's
         foreach name {fixed bias mirror gbias} {
             set bar [dict get $pins($name) sbar]
-            draw::rect m1 [lindex $bar 0] $ring [lindex $bar 2] [lindex $bar 3]
+            draw::rect m1 [lindex $bar 0] $at(bar_low) [lindex $bar 2] [lindex $bar 3]
         }
+        draw::rect m1 [lindex [dict get $pins(fixed) sbar] 0] $at(bar_low) \
+            [lindex [dict get $pins(gbias) sbar] 2] $at(bar_top)
 
         # ibias gates joined on m2, the reference diode on its own gate
         diode $pins(bias)
@@ -341,15 +354,18 @@ proc bias_row {} {
         }
         draw::hwire m2 $left $right $at(rowB) 0.32
 
-        # vlg from both drains of the load bias, down to the line under the band
+        # both drains of the load bias down to the replica's drain; the load gates take vlg
+        # from the replica's gate side, off the path of this current
         set tb [dict get $pins(tune) dbar]
         set fb [dict get $pins(fixed) dbar]
+        set rb [dict get $pins(replica) dbar]
         set x [mid_x $tb]
         draw::via via1 $x [mid_y $tb]
         draw::via via1 [mid_x $fb] [mid_y $fb]
         draw::hwire m2 $x [mid_x $fb] [mid_y $fb] 0.32
-        draw::vwire m2 $x $at(vlg_line) [expr {max([mid_y $tb], [mid_y $fb])}] $wire
-        draw::via via1 $x $at(vlg_line)
+        draw::vwire m2 $x [mid_y $rb] [expr {max([mid_y $tb], [mid_y $fb])}] $wire
+        draw::hwire m2 $x [mid_x $rb] [mid_y $rb] 0.32
+        draw::via via1 [mid_x $rb] [mid_y $rb]
 
         # vpb and vb2 straight down to the diodes of the band
         foreach {top low} {mirror pdiode gbias psource} {
@@ -362,11 +378,10 @@ proc bias_row {} {
             draw::via via1 $x [mid_y $lowbar]
         }
 
-        # band: sources up to the ring, replica and diode on their gates, vpb to the source gate
-        set ring [expr {$at(dn_bottom) - 0.05}]
+        # band: sources up to the supply bar, replica and diode on their gates, vpb to the source gate
         foreach name {replica pdiode psource} {
             set bar [dict get $pins($name) sbar]
-            draw::rect m1 [lindex $bar 0] [lindex $bar 1] [lindex $bar 2] $ring
+            draw::rect m1 [lindex $bar 0] [lindex $bar 1] [lindex $bar 2] $at(band_bar_top)
         }
         diode $pins(replica)
         diode $pins(pdiode)
@@ -675,10 +690,46 @@ proc plan_edges {} {
     set at(edge) [expr {$at(ring_in) + 0.41}]
     set plate [lindex [shapes cload metal3] 0]
     set top [expr {max($at(dn_top) + 0.4, $at(cload_y) + [lindex $plate 3])}]
-    set at(ring_top_in) [expr {$top + 0.5}]
+    set at(vdd_low) $top
+    set at(vdd_top) [expr {$top + 1.0}]
+    set at(ring_top_in) [expr {$at(vdd_top) + 0.5}]
     set at(top_edge) [expr {$at(ring_top_in) + 0.41}]
-    set at(ring_low_in) [expr {$at(resd) - 0.175 - 0.6}]
+    set at(foot) [expr {$at(resd) - 0.175 - 0.45}]
+    set at(ring_low_in) [expr {$at(foot) - 0.15 - 0.4}]
     set at(bottom_edge) [expr {$at(ring_low_in) - 0.41}]
+}
+
+# supply straps: the core current returns over the ground bus and the trunk down the
+# axis and comes from the supply bar down a column beside each load, so the tap rings
+# carry no supply current and are tied once each
+proc supplies {} {
+    global at pins
+    draw::centred {
+        set reach [lindex [dict get $pins(inject,1) sbar] 2]
+        draw::rect m1 -$reach $at(bus_low) $reach $at(bus_top)
+        draw::rect m3 -1.0 $at(bottom_edge) 1.0 $at(bus_top)
+        draw::stack_block m1 m3 -0.8 [expr {$at(bus_low) + 0.2}] 0.8 [expr {$at(bus_top) - 0.2}]
+        draw::stack_block m1 m3 -0.1 [expr {$at(bar_low) + 0.1}] 0.7 [expr {$at(bar_top) - 0.1}]
+
+        # the degeneration's ground end and the substrate ring meet the trunk at its foot
+        draw::hwire m1 -0.1 $at(degen_vss) $at(foot) 0.4
+        draw::stack_block m1 m3 -0.1 [expr {$at(foot) - 0.14}] 0.7 [expr {$at(foot) + 0.14}]
+        draw::rect m1 -0.1 [expr {$at(bottom_edge) + 0.2}] 0.7 $at(foot)
+
+        set x $at(vdd_column)
+        draw::rect m3 [expr {-$x - 0.4}] $at(vdd_low) [expr {$x + 0.4}] $at(vdd_top)
+        draw::rect m1 -$x $at(band_bar_low) $x $at(band_bar_top)
+    }
+
+    # supply column down the loads, then over m2 under the injection inputs to the band's bar
+    draw::on_both_sides {
+        set x $at(vdd_column)
+        set low [expr {$at(cap_rf2_y) + 1.1}]
+        draw::vwire m3 $x $low $at(vdd_top) 0.8
+        draw::via_block via2 [expr {$x - 0.14}] [expr {$low - 0.35}] [expr {$x + 0.14}] [expr {$low + 0.35}]
+        draw::vwire m2 $x $at(band_bar_low) $low 0.4
+        draw::via_block via1 [expr {$x - 0.14}] [expr {$at(band_bar_low) + 0.11}] [expr {$x + 0.14}] [expr {$at(band_bar_top) - 0.11}]
+    }
 }
 
 # substrate ring on the cell's edge, and every port brought out to it
@@ -686,8 +737,7 @@ proc ports {} {
     global at track wire
     draw::centred {
         draw::tap_ring psd -$at(edge) $at(bottom_edge) $at(edge) $at(top_edge)
-        set ring_m1 [expr {$at(bottom_edge) + 0.06}]
-        draw::vwire m1 $at(degen_vss) $ring_m1 $at(resd) 0.3
+        draw::vwire m1 $at(degen_vss) [expr {$at(foot) - 0.2}] $at(resd) 0.3
     }
     draw::on_both_sides {
         draw::vwire m2 $track(c) $at(drain4) $at(top_edge) $wire
@@ -695,8 +745,10 @@ proc ports {} {
     draw::centred {
         draw::vwire m2 $at(ibias) $at(bottom_edge) $at(rowB) $wire
         draw::vwire m2 $at(vtune) $at(bottom_edge) $at(rowB) $wire
-        draw::vwire m2 $at(vdd) [expr {min($at(dn_top) - 0.05, $at(vdd_via) - 0.2)}] $at(top_edge) 0.4
+        draw::vwire m2 $at(vdd) [expr {min($at(dn_top) - 0.05, $at(vdd_via) - 0.2)}] [expr {$at(vdd_top) - 0.05}] 0.4
         draw::via via1 $at(vdd) [expr {$at(dn_top) - 0.05}]
+        draw::via_block via2 [expr {$at(vdd) - 0.14}] [expr {$at(vdd_low) + 0.3}] [expr {$at(vdd) + 0.14}] [expr {$at(vdd_top) - 0.3}]
+        draw::rect m3 [expr {$at(vdd) - 0.4}] $at(vdd_top) [expr {$at(vdd) + 0.4}] $at(top_edge)
     }
 
     # the p-tap ring of the deep n-well up to the substrate ring, one strap a side
@@ -714,8 +766,8 @@ proc ports {} {
     set w [expr {$wire / 2.0}]
     set index 0
     draw::centred {
-        draw::label_port VDD m2 [expr {$at(vdd) - 0.2}] [expr {$high - 0.4}] [expr {$at(vdd) + 0.2}] $high [incr index]
-        draw::label_port VSS m1 -1 $low 1 [expr {$low + 0.35}] [incr index]
+        draw::label_port VDD m3 [expr {$at(vdd) - 0.4}] [expr {$high - 0.4}] [expr {$at(vdd) + 0.4}] $high [incr index]
+        draw::label_port VSS m3 -1 $low 1 [expr {$low + 0.4}] [incr index]
         draw::label_port VTUNE m2 [expr {$at(vtune) - $w}] $low [expr {$at(vtune) + $w}] [expr {$low + 0.4}] [incr index]
         draw::label_port IBIAS m2 [expr {$at(ibias) - $w}] $low [expr {$at(ibias) + $w}] [expr {$low + 0.4}] [incr index]
         foreach {name side cap} {RF4P -1 rf4 RF4N 1 rf4 RF2P -1 rf2 RF2N 1 rf2} {
@@ -779,6 +831,7 @@ proc build {} {
     rf2_gate
     vlg_tracks
     wells
+    supplies
     ports
 }
 

@@ -110,7 +110,7 @@ proc run {args} {
     }
 }
 
-suites {tests/rf4.test tests/vstep.test tests/rf2.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test}
+suites {tests/rf4.test tests/vstep.test tests/rf2.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test tests/restcheck.test tests/cost.test}
 
 step build {
     run make all
@@ -155,6 +155,33 @@ if {[file exists signoff/pending]} {
 step extract {
     run signoff extract signoff/pmilfd4.toml pmilfd4_core
 }
+
+# a failing restcheck with a row of its own in signoff/pending is a listed
+# miss, counted neither passed nor failed
+puts "== restcheck"
+flush stdout
+set listed ""
+if {[file exists signoff/pending]} {
+    set channel [open signoff/pending]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^gilds:restcheck(?:\s+(.*))?$} $line -> reason]} {
+            set listed "gilds:restcheck: [string trim $reason]"
+            break
+        }
+    }
+    close $channel
+}
+if {[catch {run tclsh bin/gilds restcheck} message]} {
+    if {$listed eq ""} {
+        puts "== restcheck failed: $message"
+        incr failed
+    } else {
+        lappend missed $listed
+    }
+} else {
+    incr passed
+}
+
 suite tests/startup.test
 
 foreach line $missed {

@@ -87,6 +87,16 @@ The predictions miss in two ways. The fast end reads 13 % to 29 % high, where th
 
 The margins are 11.3 % on tuning_low at ss_cold and 20.4 % on tuning_high at ss_hot, against 7 % and 18 % of the hand sizes. The core current is at most 0.565 mA (ff_hot), against the 2.5 mA limit. At the slow end of ff_cold the ring runs at 0.50 GHz with a differential amplitude of 0.70 V, against 0.41 V to 0.46 V at the slow end of the other corners. The stage gain there is 5.4 and the pair steers its whole current, and the states bench finds one state at that point. The amplitude is above the 0.2 V to 0.42 V that the plan gives the shifter, which must accept it.
 
+The extracted ring does not follow the schematic at the ends of VTUNE. The tuning bench at tt, run on the schematic and on the extracted netlist of the supply-routing change (`gilds::sim::run`, 2026-12-25), gave:
+
+| VTUNE V | 0.3 | 0.5 | 0.7 | 0.9 | 1.1 | 1.3 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| schematic GHz | 0.646 | 0.653 | 0.900 | 1.458 | 1.765 | 1.926 | 1.971 |
+| extracted GHz | 0.805 | 0.809 | 0.924 | 1.122 | 1.268 | 1.342 | 1.362 |
+| extracted, commit 81c3632, GHz | 0.805 | 0.810 | 0.927 | 1.123 | 1.268 | 1.340 | 1.359 |
+
+The extracted ring runs faster than the schematic from 0.3 V to 0.7 V, by 25 % at the slow end, and slower above. The cause is the wiring capacitance of the tail-gate nodes g1 to g4, which the sizing does not count and which weakens the mixing of the tail ring (`doc/layout.md`, section on the frequency against the schematic). The supply routing is not the cause: the extracted netlist of commit 81c3632, with the earlier routing, gave the same frequencies within 0.3 %. The item stands in the `gilds:sizing` row of `signoff/pending`.
+
 ## Supply pushing
 
 The plan asks for pushing below a third of the RF4 half range. The extracted core moves by 1.3 % to 2.7 % for 100 mV. Against an 8 % range that budget would be about 1.3 %, but the measured RF4 ranges (the section on the lock range) give a third of the half range of 3.5 % at ss_hot, 4.5 % at ff_hot and at least 6.3 % at the other corners, and the pushing lies inside it at every corner. The vstep bench holds the divider locked by 4 at 4.0 GHz while VDD steps down by 100 mV with a 100 ps edge and back up 200 output cycles later, and counts the input periods by which the output crossings move against the input (the section on the supply step). It counted none at any corner. A study with throw-away decks on the schematic at tt split the cause. It ran on the earlier sizes with the fixed share 0.5 um long and no wiring capacitance, at VTUNE = 0.52 V (the 1 GHz point of those sizes), and its decks are not in the repository. With vlg held at a fixed distance below VDD the ring alone slows by 2.2 % for 100 mV, and with the tail currents also ideal it slows by 0.6 %. The replica voltage itself rises by 3.4 mV for 100 mV, because the fixed-share device sits at vlg, about 0.6 V, where its output conductance lets the current rise by 1.2 % for 100 mV. At a sensitivity of about 0.7 % for each mV on the load gates, that gives the measured rise. A longer fixed device (2 um) did not help, because vlg leaves it too little drain voltage to saturate. The table-based sizing predicts 1.0 % to 2.3 % for the present sizes (the ratio table above) but does not size against the pushing yet.

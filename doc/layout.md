@@ -1,0 +1,62 @@
+# Layout of the divider core
+
+`layout/pmilfd4_core.tcl` draws `pmilfd4_core` in Magic from the sizes in `designs/pmilfd4.sized.tcl`, on the helpers of `layout/draw.tcl`. The cell is mirrored about a vertical axis. From the top down it holds the four stage rows (pair, dummy load and, outside the deep n-well, the PMOS load of each stage), the two tail rows, the injection row (M5 and M6), the bias row (transconductor, fixed share, IBIAS diode, mirror and the diode of the tail-gate bias), the band of PMOS devices (replica, PMOS diode and source of the tail-gate bias), and the gate resistors and the degeneration resistor at the bottom. The MIM capacitors sit over the rows on metal 3 and metal 4. Three tap rings enclose the core: a p-tap ring round the NMOS inside the deep n-well, the n-tap ring on the edge of the deep n-well, and a p-tap ring on the edge of the cell.
+
+## Supply and ground
+
+The core current returns to VSS over metal straps, and the tap rings carry no supply current. Each ring is tied to its supply at one place and serves as a body tie only.
+
+| path | layers | carries |
+|---|---|---|
+| ground bus under the injection row, joined to the sources of M5 and M6 along their whole source bar | metal 1, 1 um wide | the core current |
+| ground bar under the bias row, joined to the sources of the fixed share, the IBIAS diode, the mirror and the tail-gate bias diode | metal 1, 0.6 um wide | the bias currents |
+| trunk down the axis from the ground bus to the VSS pin on the bottom edge, with via stacks to the bus, the bar and the foot | metal 3, 2 um wide | all of the above |
+| foot beside the bottom edge, from the ground end of the degeneration resistor to the trunk; the substrate ring is tied to the trunk here | metal 1 | the transconductor current |
+| supply bar across the top, joined to the bottom plate of the load capacitor, with the VDD pin on the top edge | metal 3, 1 um high | the core and bias currents |
+| one column a side beside the PMOS loads, with a via stack to the source of each load | metal 3, 0.8 um wide | the stage currents |
+| the same column continued under the injection inputs on metal 2 to a bar over the band, which the sources of the replica and of both PMOS bias devices join | metal 2 and metal 1 | the replica and bias currents |
+
+The n-tap ring is tied to VDD by the metal 2 strap under the load capacitor, and the p-tap ring of the deep n-well by two metal 2 straps to the substrate ring at the top. The dummy loads keep their drains and sources on the p-tap ring, which they tie to VSS without current.
+
+The DC current of vlg flows from the drains of the transconductor and the fixed share down a metal 2 wire to the drain of the replica. The load gates and the load capacitor take vlg from the line under the band, which meets the replica on its gate side, so they see the replica's gate voltage and none of the drop of that current.
+
+## The earlier routing
+
+The routing of commit 81c3632 drew the sources of M5 and M6, of the fixed share, the IBIAS diode, the mirror and the tail-gate bias diode onto the p-tap ring of the deep n-well, and the sources of the loads, the replica and the PMOS bias devices onto the n-tap ring. The core current then ran round the p-tap ring (metal 1, 0.29 um wide) to the two straps at the top, down both sides of the substrate ring and along its bottom to the VSS pin, and came from VDD through one via to the n-tap ring and round it to the loads. `gilds restcheck` on the extracted netlist of that commit (below) put the ground at the bias devices 14 mV above the pin and moved IBIAS and the gates of M5 and M6 by 17.6 mV.
+
+## Rest point against the schematic
+
+`gilds restcheck` runs one operating point of the schematic and the extracted core side by side at tt and ss_cold, with VTUNE at 0.3 V and 1.5 V, and prints for every net of the schematic the range of the extracted nodes of that net and the largest difference. It fails where any node of a net is more than 5 mV from the schematic. A second column gives the largest difference over the nodes that are not the drain or source of a transistor. Extraction puts the resistance of each device's diffusion and contacts between such a terminal and the wiring of its net, so the terminals carry the device's own drop as well as the wiring's.
+
+Largest difference in mV over both corners and both VTUNE ends, every node / without drains and sources, runs of 2026-12-25 on the working tree of this change against the extracted netlist of commit 81c3632 (same sizes):
+
+| net | 81c3632 | this layout |
+|---|---|---|
+| VDD | -26.0 / -6.8 | -20.7 / -0.4 |
+| VSS | 17.2 / 14.0 | 4.4 / 0.9 |
+| IBIAS, g5, g6 | 17.6 / 17.6 | 4.5 / 4.5 |
+| vlg | -22.0 / -20.1 | -19.1 / -17.1 |
+| vpb | -15.6 / -13.2 | -13.8 / -11.4 |
+| vb2 | 15.0 / 6.9 | 9.4 / 1.2 |
+| ntd | -18.8 / -18.8 | -16.9 / -16.9 |
+| t1 to t4 | -18.4 / -14.1 | -14.8 / -10.5 |
+| o1 to o4 | -15.5 / -15.4 | -10.3 / -10.2 |
+| sa, sb | 6.3 / 1.9 | -9.5 / -9.2 |
+| g1 to g4 | 6.9 / 6.9 | 1.2 / 1.2 |
+
+The supply wiring now stays within 0.4 mV of VDD and 0.9 mV of VSS. What remains comes from the devices' own drain and source resistance. The source of each PMOS load extracts with about 100 ohm between its terminal and its column, and the replica (1 um wide) with about 230 ohm, so at VTUNE 1.5 V the replica's source terminal sits 20.7 mV below VDD while the wiring beside it sits 0.4 mV below. The operating point moves with these drops: vlg by up to -19 mV, the transconductor's source (ntd) by -17 mV, the tail and stage nodes by -10 mV to -15 mV. A probe with every resistor of the extracted netlist removed (capacitance kept) matched the schematic within 0.005 mV at both corners and both ends of VTUNE, so no other cause is left. These drops are part of the devices as drawn, not of the routing, and the rest-point check stays open in `signoff/pending` with these figures.
+
+## Frequency against the schematic
+
+The supply routing does not set the frequency. At the seven VTUNE points of the tuning bench at tt (`doc/sizing.md`, section on tuning) the extracted ring runs within 0.3 % of the extracted netlist of commit 81c3632. It still runs faster than the schematic at 0.3 V to 0.7 V, by 25 % at the slow end, with a differential amplitude of 0.46 V against the schematic's 0.78 V at the same core current (0.51 mA). Probes on the extracted netlist at tt and VTUNE 0.3 V, outside the project, placed the cause:
+
+| probe on the extracted netlist | GHz | amplitude V |
+|---|---|---|
+| as extracted | 0.806 | 0.460 |
+| every resistor removed | 0.802 | 0.461 |
+| every resistor and capacitor removed | 0.645 | 0.781 |
+| every resistor removed, coupling capacitors moved to ground | 0.849 | 0.471 |
+| every resistor and the capacitors of g1 to g4 removed | 0.471 | 0.721 |
+| every resistor and the capacitors of g5, g6 and vb2 removed | 0.789 | 0.465 |
+
+The wiring capacitance of the tail-gate nodes g1 to g4 (16 fF to 25 fF each, mostly the feeders from the tail gates down to the gate resistors and the channels from the tail capacitors) divides the drive that the tail capacitors carry from the tail nodes, which weakens the progressive mixing of the tail ring. The ring then swings less and runs faster at the slow end and slower at the fast end. The sizing does not count this capacitance. Shortening the feeders or counting them in the sizing belongs to the sizing and the tail-ring layout, and stands in the `gilds:sizing` row of `signoff/pending`.
