@@ -110,7 +110,7 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 20
      - The supply and bias routing of the extracted core moved its rest point: VDD inside the core sat up to 16 mV below its pin and VSS up to 17 mV above, because the core current returned round the tap rings, and IBIAS and vlg moved by 18 mV and 19 mV. The extracted netlist held 1,844 resistors on VSS, and a probe with that net shorted ran a transient in a third of the time.
      - high
-     - The core current returns over a ground bus, a ground bar and a metal 3 trunk, and comes from a metal 3 supply bar and a column beside each load; every tap ring is tied once and carries no supply current, and the DC current of vlg no longer flows where the load gates take their voltage (``doc/layout.md``). The supply wiring now sits within 0.4 mV of VDD and 0.9 mV of VSS. The nets still move by up to 21 mV through the drain and source resistance that extraction gives each device, so the rest-point check stays open in ``signoff/pending``. The VSS net now extracts with 1,273 resistors, and ``doc/budget.md`` sets the cost a simulated ns against the netlist of commit 81c3632.
+     - The core current returns over a ground bus, a ground bar and a metal 3 trunk, and comes from a metal 3 supply bar and a column beside each load; every tap ring is tied once and carries no supply current, and the DC current of vlg no longer flows where the load gates take their voltage (``doc/layout.md``). The supply wiring now sits within 0.4 mV of VDD and 0.9 mV of VSS. The nets still move by up to 21 mV through the drain and source resistance that extraction gives each device, so the rest-point check stays open in ``signoff/pending``. The VSS net now extracts with 1,273 resistors and the tuning deck costs 12 % less a simulated ns, not the half that was the target, because most of the remaining loops of VSS come from the p-well's body links and the contacts of the tap rings (``doc/budget.md``).
      - step ``restcheck`` in ``make test`` (tests ``restcheck-*``), open as ``gilds:restcheck``; ``gilds cost`` (tests ``cost-*``)
    * - P1
      - Sizes derived from interpolated device tables can be off wherever the tables or their interpolation are.

@@ -24,10 +24,11 @@ test cost-resistors-garbled "a resistor line with too few fields fails" -body {
     gilds::cost::resistors "R1 VSS__a\n"
 } -returnCodes error -result {a resistor line has too few fields: "R1 VSS__a"}
 
-test cost-deck "the deck gains KLU and the run statistics, and its transient length is read" -body {
+test cost-deck "the deck gains KLU, a time from the start of its control script to its end and the run statistics, and its transient length is read" -body {
     lassign [gilds::cost::deck "* title\n.control\ntran 20p 30n\ntran 20p 30n\n.endc\n.end\n"] deck length
-    list $length [lindex [split $deck \n] 1] [regexp {\nrusage all\n\.endc} $deck]
-} -result {30 {.option klu} 1}
+    list $length [lindex [split $deck \n] 1] [regexp {\n\.control\nrusage cputime\ntran} $deck] \
+        [regexp {\nrusage cputime\necho "@@ cost end"\nrusage all\n\.endc} $deck]
+} -result {30 {.option klu} 1 1}
 
 test cost-deck-mixed "transients of unlike lengths fail" -body {
     gilds::cost::deck "* title\n.control\ntran 20p 30n\ntran 20p 42n\n.endc\n"
@@ -41,8 +42,9 @@ test cost-deck-no-control "a deck without .endc fails" -body {
     gilds::cost::deck "* title\ntran 20p 30n\n"
 } -returnCodes error -result {the deck has no .endc}
 
-# two runs of 30 ns in 6 s of analysis are 0.1 s a ns
-set printed "Initial Transient Solution\nx\nInitial Transient Solution\nCircuit Equations = 1201\nCircuit original non-zeroes = 10752\nCircuit fill-in non-zeroes = 18183\nCircuit total non-zeroes = 28935\nTotal analysis time (seconds) = 6.0\n"
+# two runs of 30 ns in 6 s are 0.1 s a ns; the time after the end marker is
+# the statistics' own and does not count
+set printed "Initial Transient Solution\nx\nInitial Transient Solution\nelapsed time since last call (seconds) = 6.0 \n@@ cost end\nelapsed time since last call (seconds) = 0.000 \nCircuit Equations = 1201\nCircuit original non-zeroes = 10752\nCircuit fill-in non-zeroes = 18183\nCircuit total non-zeroes = 28935\nTotal analysis time (seconds) = 2.9\n"
 
 test cost-figures "the cost a ns is the analysis time over the runs times their length" -body {
     set result [gilds::cost::figures $printed 30]
@@ -50,9 +52,17 @@ test cost-figures "the cost a ns is the analysis time over the runs times their 
         [dict get $result equations] [dict get $result nonzeros] [dict get $result fill]
 } -result {2 60 0.1000 1201 28935 18183}
 
-test cost-figures-no-time "output without the analysis time fails" -body {
-    gilds::cost::figures [string map {"Total analysis time (seconds) = 6.0" ""} $printed] 30
-} -returnCodes error -result {ngspice printed no seconds}
+test cost-figures-no-time "output without the time of the control script fails" -body {
+    gilds::cost::figures [string map {"elapsed time since last call (seconds) = 6.0 \n" ""} $printed] 30
+} -returnCodes error -result {ngspice printed no time for the control script}
+
+test cost-figures-no-end "output that stops before the end of the control script fails" -body {
+    gilds::cost::figures [string map {"@@ cost end" ""} $printed] 30
+} -returnCodes error -result {ngspice did not reach the end of the control script}
+
+test cost-figures-stray-time "a time printed after the end marker is not taken for the control script's" -body {
+    format %.3f [dict get [gilds::cost::figures [string map {"= 6.0 " "= 0.0 " "= 0.000 " "= 6.000 "} $printed] 30] seconds]
+} -result 0.000
 
 test cost-figures-garbled "a garbled statistic fails" -body {
     gilds::cost::figures [string map {"= 28935" "= lots"} $printed] 30

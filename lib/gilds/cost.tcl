@@ -30,9 +30,11 @@ proc gilds::cost::resistors {text} {
     return [lsort -stride 2 -index 1 -integer -decreasing $counts]
 }
 
-# a bench deck solved with KLU, as the sign-off runs are, with the run
-# statistics printed at its end, and the length of its transients in ns,
-# which must all be alike
+# a bench deck solved with KLU, as the sign-off runs are, that prints the
+# time from the start of its control script to its end and then the run
+# statistics, and the length of its transients in ns, which must all be
+# alike; the statistics of time cover only the last run after a reset, so
+# the time comes from the two cputime calls
 proc gilds::cost::deck {text} {
     set stops {}
     foreach {line stop} [regexp -all -inline -line {^\s*tran\s+\S+\s+(\S+)} $text] {
@@ -48,20 +50,29 @@ proc gilds::cost::deck {text} {
     if {![regexp {\n\.endc} $text]} {
         error "the deck has no .endc"
     }
-    set lines [split [string map [list "\n.endc" "\nrusage all\n.endc"] $text] \n]
-    return [list [join [linsert $lines 1 {.option klu}] \n] $length]
+    set text [string map [list "\n.control\n" "\n.control\nrusage cputime\n" \
+        "\n.endc" "\nrusage cputime\necho \"@@ cost end\"\nrusage all\n.endc"] $text]
+    return [list [join [linsert [split $text \n] 1 {.option klu}] \n] $length]
 }
 
-# the figures of one run from ngspice's output: analysis seconds, simulated
-# ns, seconds a ns, equations and non-zeroes of the matrix
+# the figures of one run from ngspice's output: seconds of the control
+# script, simulated ns, seconds a ns, equations and non-zeroes of the matrix
 proc gilds::cost::figures {output length} {
     set runs [llength [regexp -all -inline {Initial Transient Solution} $output]]
     if {$runs == 0} {
         error "ngspice ran no transient"
     }
     set result [dict create runs $runs ns [expr {$runs * $length}]]
+    set end [string first "@@ cost end" $output]
+    if {$end < 0} {
+        error "ngspice did not reach the end of the control script"
+    }
+    set times [regexp -all -inline {elapsed time since last call \(seconds\) = ([0-9.eE+-]+)} [string range $output 0 $end]]
+    if {[llength $times] == 0 || ![string is double -strict [lindex $times end]]} {
+        error "ngspice printed no time for the control script"
+    }
+    dict set result seconds [lindex $times end]
     foreach {key pattern} {
-        seconds {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
         equations {Circuit Equations = ([0-9]+)}
         nonzeros {Circuit total non-zeroes = ([0-9]+)}
         fill {Circuit fill-in non-zeroes = ([0-9]+)}

@@ -226,3 +226,41 @@ The project's CI has not run this commit. Scaled as the run of commit c855304 sc
 ## Two-core run on commit 78512b6, alone
 
 The same `.ci/run` on a fresh clone of commit 78512b6 (the vstep move from the bench settings, so the builds run no predictions) under `taskset -c 0,1`, 2026-12-24 and 25, with the other six cores idle: 172 passed, 0 failed, SIGNOFF OPEN, the same figures as the run of commit d9293bf. It took 81 min 25 s (4,885 s): the spec part 2,636 s, the faults 1,400 s and the rest about 835 s, about 145 s less than before. Scaled as above, about 58 minutes on the project's CI.
+
+## Supply routing of the core and the cost a simulated ns
+
+The extracted netlist of commit 81c3632 and that of commit e5cf548 (the supply and ground straps of `doc/layout.md`), both written by `signoff extract signoff/pmilfd4.toml pmilfd4_core`, were run side by side with `taskset -c 6 tclsh bin/gilds cost 3 OLD NEW` on 2026-12-25. The command runs the tuning deck at tt with KLU, the netlists taking turns three times, and keeps the least time of each. The time is the one from the start of the deck's control script to its end (ngspice's `rusage cputime`, which in a check run matched the process's user and system time within 0.01 s), over the 300 ns of the ten runs, so the loading of the models is left out. A `.ci/run` on cores 0 and 1 ran at the same time, and the three times of each netlist spread by up to 30 %.
+
+| netlist | s a simulated ns | equations | non-zeroes of the matrix | of which fill-in | resistors |
+|---|---|---|---|---|---|
+| commit 81c3632 | 0.369 | 1,213 | 31,132 | 18,946 | 2,868 |
+| commit e5cf548 | 0.325 | 1,201 | 28,935 | 18,183 | 2,140 |
+
+| net | resistors, 81c3632 | resistors, e5cf548 |
+|---|---|---|
+| VSS | 1,844 | 1,273 |
+| VDD | 298 | 142 |
+| vlg | 28 | 34 |
+| o1p to O4N, t1 to t4 | 33 to 43 each | the same |
+| g5, g6 | 37 each | 37 each |
+| IBIAS | 27 | 27 |
+| sa, sb | 26, 25 | 26, 25 |
+| vb2 | 20 | 20 |
+| g1 to g4 | 7 to 9 | 5 to 7 |
+| vpb, ntd, VTUNE | 8, 8, 7 | 8, 8, 7 |
+| RF4P to RF2N | 1 each | 1 each |
+
+The cost fell by 12 % and the non-zeroes by 7 %, far from the half that was the target. Probes on the extracted netlists, outside the project and at tt, showed why. With every VSS node of the old netlist merged into the grounded port, a 10 ns transient ran 2.5 times as fast, near the three times of the plan's section on simulation cost, and a 30 ns transient 1.6 to 2.5 times, as the machine's load varied. Keeping every VSS node of the new netlist but only a spanning tree of its 1,273 resistors ran within about 20 % of the merged net, so the cost lies in the loops of the net and not in its node count. Most of those loops are not supply wiring: extraction links the body terminal of each device in the deep n-well's p-well to those of the devices above and below it and to the tap rings, and the contacts of each ring side make a ladder of diffusion, local interconnect and metal 1. Three layouts of the ring contacts were tried on top of the new straps and measured with a 30 ns transient (three runs each, six netlists side by side): contacts every 2 um gave 1,516 VSS resistors and no gain, contacts every 5 um 406 resistors and about 8 %, and contacts only at the two ends of each side 238 resistors and about 12 %. Sparse contacts weaken the rings as guard rings beside noisy logic, so the rings keep their continuous contacts, and the target of half the cost is not met.
+
+## Two-core run on commit e5cf548
+
+`.ci/run` on a fresh clone of commit e5cf548 (the supply straps, `gilds restcheck` and `gilds cost`) with an empty HOME under `taskset -c 0,1`, 2026-12-25: 209 passed, 0 failed, SIGNOFF OPEN, with the rest-point check printed as a listed miss. For its first 20 minutes the cost measurement above ran on a third core, and the other five cores were idle.
+
+| part | wall time | commit 78512b6 |
+|---|---|---|
+| spec | 2,062 s | 2,636 s |
+| faults | 1,276 s | 1,400 s |
+| the rest, with the rest-point check | 885 s | about 835 s |
+| whole run | 70 min 23 s (4,223 s) | 81 min 25 s (4,885 s) |
+
+The benches ran 22 % faster and the faults 9 % faster, more than the 12 % that the tuning deck alone gave above. Scaled as the run of commit c855304 scaled (spec at 0.378 of the time here, the rest at 1.06), this run would take about 51 minutes on the project's CI, which has not run it.

@@ -28,7 +28,7 @@ The routing of commit 81c3632 drew the sources of M5 and M6, of the fixed share,
 
 `gilds restcheck` runs one operating point of the schematic and the extracted core side by side at tt and ss_cold, with VTUNE at 0.3 V and 1.5 V, and prints for every net of the schematic the range of the extracted nodes of that net and the largest difference. It fails where any node of a net is more than 5 mV from the schematic. A second column gives the largest difference over the nodes that are not the drain or source of a transistor. Extraction puts the resistance of each device's diffusion and contacts between such a terminal and the wiring of its net, so the terminals carry the device's own drop as well as the wiring's.
 
-Largest difference in mV over both corners and both VTUNE ends, every node / without drains and sources, runs of 2026-12-25 on the working tree of this change against the extracted netlist of commit 81c3632 (same sizes):
+Largest difference in mV over both corners and both VTUNE ends, every node / without drains and sources, runs of 2026-12-25 on commit e5cf548, whose `.ci/run` printed the same worst figures, against the extracted netlist of commit 81c3632 (same sizes):
 
 | net | 81c3632 | this layout |
 |---|---|---|
@@ -44,7 +44,7 @@ Largest difference in mV over both corners and both VTUNE ends, every node / wit
 | sa, sb | 6.3 / 1.9 | -9.5 / -9.2 |
 | g1 to g4 | 6.9 / 6.9 | 1.2 / 1.2 |
 
-The supply wiring now stays within 0.4 mV of VDD and 0.9 mV of VSS. What remains comes from the devices' own drain and source resistance. The source of each PMOS load extracts with about 100 ohm between its terminal and its column, and the replica (1 um wide) with about 230 ohm, so at VTUNE 1.5 V the replica's source terminal sits 20.7 mV below VDD while the wiring beside it sits 0.4 mV below. The operating point moves with these drops: vlg by up to -19 mV, the transconductor's source (ntd) by -17 mV, the tail and stage nodes by -10 mV to -15 mV. A probe with every resistor of the extracted netlist removed (capacitance kept) matched the schematic within 0.005 mV at both corners and both ends of VTUNE, so no other cause is left. These drops are part of the devices as drawn, not of the routing, and the rest-point check stays open in `signoff/pending` with these figures.
+The supply wiring now stays within 0.4 mV of VDD and 0.9 mV of VSS. What remains comes from the devices' own drain and source resistance. The source of each PMOS load extracts with about 100 ohm between its terminal and its column, and the replica (1 um wide) with about 250 ohm, so at VTUNE 1.5 V the replica's source terminal sits 20.7 mV below VDD while the wiring beside it sits 0.4 mV below. The operating point moves with these drops: vlg by up to -19 mV, the transconductor's source (ntd) by -17 mV, the tail and stage nodes by -10 mV to -15 mV. A probe with every resistor of the extracted netlist removed (capacitance kept) matched the schematic within 0.005 mV at both corners and both ends of VTUNE, so no other cause is left. These drops are part of the devices as drawn, not of the routing, and the rest-point check stays open in `signoff/pending` with these figures.
 
 ## Frequency against the schematic
 

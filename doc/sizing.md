@@ -260,6 +260,27 @@ The runs that show it are the start-state bench on the schematic at tt, on commi
 
 The fault `held_kick` plants the same patch inside the sign-off run, where the start-state bench fails `state_spread` at every corner. Two throw-away decks outside the repository narrowed the cause down first. A 40 uA source of the old form read 40 uA at 0.5 ns and at 1.9 ns. A behavioural ring of four tanh pairs into RC loads showed the same family of states in ngspice with the old kick, while a numerical integration of its equations with a true 20 ps triangle settled to one state from every kick. The steady 0.2 uA of the benches' own kick had moved the tuning figures at tt by under 0.03 % (fmin 0.86293 against 0.86269 GHz, the tuning deck run both ways).
 
+## Rows after the supply-routing change
+
+The straps of `doc/layout.md` moved no row by much. Worst corner of each row in the sign-off run inside `.ci/run` of commit e5cf548 (a fresh clone on two cores, 2026-12-25), against the earlier figure that this document gives:
+
+| row | limit | worst now | margin | earlier |
+|---|---|---|---|---|
+| tuning_low | at most 1 GHz | 0.886 GHz (ss_cold) | 11.4 % | 0.887 GHz |
+| tuning_high | at least 1 GHz | 1.204 GHz (ss_hot) | 20.4 % | 1.204 GHz |
+| core_current | at most 2.5 mA | 0.567 mA (ff_hot) | 1.93 mA | 0.565 mA |
+| rf4_lock_range | at least 8 % | 21.3 % (ss_hot) | 13.3 points | 20.9 % |
+| rf4_centre | within 25 % | -10.0 % (ff_hot) | 15.0 points | -9.2 % |
+| rf2_lock_range | at least 20 % | 69.8 % (every corner, at the bracket) | 49.8 points | 69.8 % |
+| rf2_centre | within 25 % | -0.06 % | 24.9 points | -0.06 % |
+| vdd_step | no slip | 0 slips | | 0 slips |
+| startup | at most 15 ns | 5.0 ns (ff_hot) | 10.0 ns | |
+| m56_saturation | at least 50 mV | 158 mV (ss_cold) | 108 mV | 157 mV |
+| state_spread | at most 0.5 % | 0.256 % (ff_cold) | 0.244 points | 0.216 % |
+| state_offset | at most 10 mV | 1.47 mV (ff_cold) | 8.5 mV | 2.49 mV |
+
+The cell grew from 34.9 um by 46.3 um to 35.1 um by 49.0 um for the ground bus, the ground bar, the bar over the band and the supply bar, inside the 60 um of both stretch rows. The faults pmos_load_double, held_kick, m56_quarter and tail_wire_open_lvs were caught as before, and tail_wire_open_lock still locks over 17.3 % to 39.9 %.
+
 ## Simulator set-up
 
 The kit's ngspice start-up file (`libs.tech/ngspice/spinit`) sets `ngbehavior=hsa`, and the sign-off runs read it. The project's own runs (`gilds::sim::run`, behind the unit tests and `bin/gilds order`) now copy it into their run folder too. Without it, 200 ns runs of the extracted core at ff_cold and VTUNE 0.3 V settled at 0.679 GHz against 0.617 GHz with it, and vlg sat 2.6 mV lower at rest. The part of the models that the mode changes was not traced.
