@@ -17,11 +17,7 @@ proc gilds::cost::resistors {text} {
         }
         set nets {}
         foreach node [lrange $words 1 2] {
-            set cut [string first __ $node]
-            if {$cut >= 0} {
-                set node [string range $node 0 $cut-1]
-            }
-            dict set nets $node 1
+            dict set nets [gilds::restcheck::net_of $node] 1
         }
         foreach net [dict keys $nets] {
             dict incr counts $net

@@ -169,6 +169,16 @@ proc gilds::restcheck::section {output name} {
     return $values
 }
 
+# the net of an extracted node: the name before its first __, or the whole
+# name where it has none
+proc gilds::restcheck::net_of {node} {
+    set cut [string first __ $node]
+    if {$cut < 0} {
+        return $node
+    }
+    return [string range $node 0 $cut-1]
+}
+
 # the printed values by net: {schematic {net value ...} extracted {net
 # {value ...} ...} wiring {net {value ...} ...}}, an extracted node belonging
 # to the net named before its first __, and wiring holding the extracted
@@ -191,14 +201,9 @@ proc gilds::restcheck::nets {values {diffusion {}}} {
         if {$side eq "s"} {
             dict set schematic $net $value
         } else {
-            set full $net
-            set cut [string first __ $net]
-            if {$cut >= 0} {
-                set net [string range $net 0 $cut-1]
-            }
-            dict lappend extracted $net $value
-            if {$full ni $diffusion} {
-                dict lappend wiring $net $value
+            dict lappend extracted [net_of $net] $value
+            if {$net ni $diffusion} {
+                dict lappend wiring [net_of $net] $value
             }
         }
     }
