@@ -2,7 +2,7 @@
 # tables of build/tables; do not edit
 
 set design {
-    targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 18 margin_high_pct 45}
+    targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 22 margin_high_pct 45}
     replica {w 1 l 0.15 nf 1}
     dummy   {w 1 l 0.15 nf 1}
     bias    {w 4 l 0.5 nf 2}
@@ -11,15 +11,15 @@ set design {
     pdiode  {w 2 l 0.5 nf 1}
     psource {w 2 l 0.5 nf 1}
     gbias   {w 1 l 1.5 nf 1}
-    fixed   {w 4 l 0.65 nf 2}
-    pair    {w 16 l 0.15 nf 8}
-    load    {w 2.5 l 0.15 nf 1}
+    fixed   {w 4 l 0.55 nf 2}
+    pair    {w 12 l 0.15 nf 6}
+    load    {w 2 l 0.15 nf 1}
     tail    {w 4 l 0.15 nf 2}
-    inject  {w 16 l 0.5 nf 8}
-    degen   {l 7.7}
+    inject  {w 14 l 0.5 nf 7}
+    degen   {l 5}
     ctail   {w 6 l 6}
     crf2    {w 4.9 l 4.9}
-    crf4    {w 8 l 8}
-    cload   {w 8 l 8}
+    crf4    {w 7.4 l 7.4}
+    cload   {w 7.2 l 7.2}
     rgate   {l 10.1}
 }

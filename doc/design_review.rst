@@ -45,7 +45,7 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 7
      - A doubled load width could pass both tuning rows.
      - medium
-     - Planted as ``pmos_load_double``, a patch that makes the sizing double the load fingers it derives. Before the entry runs, ``gilds predict`` on the faulted sizes gives a slow end of 1.84 GHz to 2.09 GHz at every corner and a stage gain at the fast end of 0.67 to 0.96, below the square root of 2, so the row that catches it is tuning_low at all five corners. In the sign-off run the fast end stopped at every corner and the whole sweep at ss_hot and ff_hot, and tuning_low read 99 GHz at all five.
+     - Planted as ``pmos_load_double``, a patch that makes the sizing double the load fingers it derives. Before the entry ran, ``gilds predict`` on the faulted sizes gave a slow end of 1.84 GHz to 2.09 GHz at every corner and a stage gain at the fast end of 0.67 to 0.96 (1.80 GHz to 1.96 GHz and 0.65 to 0.96 on the re-sized core), below the square root of 2, so the row that catches it is tuning_low at all five corners. In the sign-off run the fast end stopped at every corner and the whole sweep at ss_hot and ff_hot, and tuning_low read 99 GHz at all five.
      - fault ``pmos_load_double``; its prediction in ``doc/sizing.md``
    * - 8
      - The sign-off budget fits in 60 minutes only with both cores busy.
@@ -110,10 +110,10 @@ The review of the plan named eleven failing cases, a second review of the plan a
    * - 20
      - The supply and bias routing of the extracted core moved its rest point: VDD inside the core sat up to 16 mV below its pin and VSS up to 17 mV above, because the core current returned round the tap rings, and IBIAS and vlg moved by 18 mV and 19 mV. The extracted netlist held 1,844 resistors on VSS, and a probe with that net shorted ran a transient in a third of the time.
      - high
-     - The core current returns over a ground bus, a ground bar and a metal 3 trunk, and comes from a metal 3 supply bar and a column beside each load; every tap ring is tied once and carries no supply current, and the DC current of vlg no longer flows where the load gates take their voltage (``doc/layout.md``). The supply wiring now sits within 0.4 mV of VDD and 0.9 mV of VSS. The nets still move by up to 21 mV through the drain and source resistance that extraction gives each device, so the rest-point check stays open in ``signoff/pending``. The VSS net now extracts with 1,273 resistors and the tuning deck costs 12 % less a simulated ns, not the half that was the target, because most of the remaining loops of VSS come from the p-well's body links and the contacts of the tap rings (``doc/budget.md``).
+     - The core current returns over a ground bus, a ground bar and a metal 3 trunk, and comes from a metal 3 supply bar and a column beside each load; every tap ring is tied once and carries no supply current, and the DC current of vlg no longer flows where the load gates take their voltage (``doc/layout.md``). The supply wiring sits within 0.4 mV of VDD and 0.9 mV of VSS on the earlier sizes and within 1.4 mV and 1.1 mV on the re-sized core. The nets still move by up to 21 mV (23 mV re-sized) through the drain and source resistance that extraction gives each device, so the rest-point check stays open in ``signoff/pending``. The VSS net now extracts with 1,273 resistors and the tuning deck costs 12 % less a simulated ns, not the half that was the target, because most of the remaining loops of VSS come from the p-well's body links and the contacts of the tap rings (``doc/budget.md``).
      - step ``restcheck`` in ``make test`` (tests ``restcheck-*``), open as ``gilds:restcheck``; ``gilds cost`` (tests ``cost-*``)
    * - P1
      - Sizes derived from interpolated device tables can be off wherever the tables or their interpolation are.
      - medium
-     - The tables are swept from the kit's combined library at every corner, and a table that is missing, cut, of another corner or garbled is refused with its file and line. One test holds the interpolated ID, gm, gds and gate capacitance of each device to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. ``gilds compare`` then holds every prediction to the extracted figure within a factor of 2 at every corner.
-     - tests ``tables-*``; step ``compare``
+     - The tables are swept from the kit's combined library at every corner, and a table that is missing, cut, of another corner or garbled is refused with its file and line. One test holds the interpolated ID, gm, gds and gate capacitance of each device to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. The drain and source junctions are summed over each finger's area, perimeter and gate edge as the netlist gives them, from a junction table whose sum is held to the device table and to an ngspice operating point within 1 %, and the poly resistors are read with their ends; until the re-sizing of 2026-12-25 the inner drain strips of the pair counted at a quarter of their area without their gate edge, and the resistors' ends were folded into the sheet (``doc/sizing.md``). ``gilds compare`` then holds every prediction to the extracted figure within a factor of 2 at every corner.
+     - tests ``tables-*``, ``predict-junction``, ``predict-resistance``; step ``compare``

@@ -394,4 +394,50 @@ test compare-table "the table has a row for each figure and a column for each co
 } -result [list 18 "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" "|---|---|---|---|---|---|" \
     "| fmin_ghz | 1.05/0.7 = 1.50 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 | 0.7/0.7 = 1.00 |"]
 
+# the misses of gilds compare against the gilds:sizing row of the pending list
+test compare-missed "the judgement lists each miss with its figure, corner and ratio" -body {
+    set judged [gilds::compare::judge [predictions tt pull_v 0.4 ss_hot fmin_ghz 2.5] $plain]
+    set result {}
+    foreach miss [dict get $judged missed] {
+        lassign $miss figure corner ratio
+        lappend result $figure $corner [format %.2f $ratio]
+    }
+    lsort -stride 3 -index 1 $result
+} -result {fmin_ghz ss_hot 2.50 pull_v tt 0.40}
+
+set sizing_row "gilds:sizing                the prediction misses: pull_v at ss_hot, predicted over extracted 0.49"
+
+test compare-listed-named "a miss that the gilds:sizing row names is listed" -body {
+    set listed [gilds::compare::listed "miss: pull_v at ss_hot, predicted over extracted 0.49\n" "other:row  x\n$sizing_row\n"]
+    list [dict get $listed missed] [dict get $listed unlisted]
+} -result {{{pull_v at ss_hot}} {}}
+
+test compare-listed-other-corner "a miss at a corner that the row does not name is not listed" -body {
+    set listed [gilds::compare::listed "miss: pull_v at ff_hot, predicted over extracted 0.45\n" $sizing_row]
+    dict get $listed unlisted
+} -result {{pull_v at ff_hot}}
+
+test compare-listed-orders "of a named and an unnamed miss only the unnamed one is unlisted, in either order" -body {
+    set named "miss: pull_v at ss_hot, predicted over extracted 0.49"
+    set other "miss: fmin_ghz at tt, predicted over extracted 2.10"
+    list [dict get [gilds::compare::listed "$named\n$other\n" $sizing_row] unlisted] \
+        [dict get [gilds::compare::listed "$other\n$named\n" $sizing_row] unlisted]
+} -result {{{fmin_ghz at tt}} {{fmin_ghz at tt}}}
+
+test compare-listed-longer-name "a row that names rf2_pull_v does not list a miss of pull_v" -body {
+    set listed [gilds::compare::listed "miss: pull_v at ss_hot, predicted over extracted 0.49\n" \
+        "gilds:sizing  rf2_pull_v at ss_hot is not compared"]
+    dict get $listed unlisted
+} -result {{pull_v at ss_hot}}
+
+test compare-listed-no-row "without a gilds:sizing row every miss is unlisted" -body {
+    set listed [gilds::compare::listed "miss: pull_v at ss_hot, predicted over extracted 0.49\n" "gilds:restcheck  other\n"]
+    dict get $listed unlisted
+} -result {{pull_v at ss_hot}}
+
+test compare-listed-garbled "a garbled miss line gives no miss, which the caller fails" -body {
+    set listed [gilds::compare::listed "miss: pull_v at ss_hot predicted 0.49\n" $sizing_row]
+    list [dict get $listed missed] [dict get $listed unlisted]
+} -result {{} {}}
+
 cleanupTests

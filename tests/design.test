@@ -13,7 +13,7 @@ proc refusal {name} {
 
 test design-default "the default design is read" -body {
     dict get [gilds::design::read [file join $root designs pmilfd4.sized.tcl]] pair nf
-} -result 8
+} -result 6
 
 test design-missing-key "a missing device is refused by name" -body {
     refusal missing_key
@@ -75,7 +75,7 @@ proc choice_refusal {name} {
 
 test choices-default "the targets and choices of the default design are read" -body {
     dict get [gilds::design::choices [file join $root designs pmilfd4.tcl]] fixed lengths
-} -result {0.5 0.6 0.65 0.7 0.75 0.8}
+} -result {0.5 0.55 0.6 0.65 0.7 0.75 0.8}
 
 test choices-missing "a missing choice is refused by name" -body {
     choice_refusal missing_choice

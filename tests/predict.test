@@ -40,6 +40,54 @@ test predict-gain "the predicted stage gain at the slow end of tt meets an AC ru
     expr {abs([dict get $ring gain] / $measured - 1) < 0.05 ? "within" : "predicted [dict get $ring gain], measured $measured"}
 } -result within
 
+# the junctions in the node capacitance against a sum over the netlist's
+# instances that have their drain on o1p, each finger's ad, pd and width
+# times the junction table's values at its reverse bias
+test predict-junction "the junctions of stage output o1p in the node capacitance meet the sum over the netlist's fingers within 1 %" -body {
+    set ring [gilds::predict::ring tt $design 1.8 0.9]
+    dict with ring {}
+    set pair [gilds::predict::device tt $design pair $vgs_pair $vgs_pair $tail_v]
+    set load [gilds::predict::device tt $design load $vsg $drop]
+    set dummy [gilds::predict::device tt $design dummy $cm 0]
+    set gates [expr {[dict get $pair cgg] + 3 * [dict get $pair cgd] + [dict get $load cgd] + [dict get $dummy cgg] \
+        + [dict get $design targets wiring_ff] * 1e-15}]
+    set predicted [expr {[gilds::predict::node tt $design $pair $load $cm $drop] - $gates}]
+    set hand 0.0
+    set count 0
+    foreach line [split [gilds::netlist::core $design] \n] {
+        if {![string match x* $line] || [lindex $line 1] ne "o1p"} {
+            continue
+        }
+        set kind [expr {[string match *nfet* [lindex $line 5]] ? "nfet" : "pfet"}]
+        foreach field [lrange $line 6 end] {
+            lassign [split $field =] key value
+            set $key $value
+        }
+        set unit [gilds::tables::junction $kind tt [expr {$kind eq "nfet" ? $cm : $drop}]]
+        set hand [expr {$hand + [dict get $unit area] * $ad + [dict get $unit perimeter] * $pd + [dict get $unit width] * $w}]
+        incr count
+    }
+    if {$count != [dict get $design pair nf] + [dict get $design load nf]} {
+        error "$count instances have their drain on o1p"
+    }
+    expr {abs($predicted / $hand - 1) <= 0.01 ? "within" : "predicted [format %.3g $predicted] F, summed [format %.3g $hand] F"}
+} -result within
+
+# the predicted resistance of the degeneration resistor, sheet and ends from
+# the passive table, against an operating point of the kit's resistor
+test predict-resistance "the predicted degeneration resistance at tt meets ngspice within 0.5 %" -body {
+    set l [dict get $design degen l]
+    set deck [join [list "* the degeneration resistor alone" "va a 0 1" "xr a 0 0 sky130_fd_pr__res_high_po_0p35 l=$l" \
+        ".control" "op" "let ohms = 1 / abs(i(va))" {echo "ohms = $&ohms"} ".endc" ".end"] \n]
+    lassign [gilds::sim::run $deck "" [file join $root build tests predict resistance] tt] figures
+    if {![dict exists $figures ohms]} {
+        error "the operating point printed no ohms"
+    }
+    set measured [lindex [dict get $figures ohms] 0]
+    set predicted [gilds::predict::resistance tt $design degen]
+    expr {abs($predicted / $measured - 1) < 0.005 ? "within" : "predicted $predicted, measured $measured"}
+} -result within
+
 # the lock prediction at tt against the chain written out in the test from its
 # steps, and its first steps against plain hand estimates
 set figures [gilds::predict::corner tt $design]
@@ -48,7 +96,7 @@ set lock [gilds::predict::lock tt $design $vtune_1g]
 
 test predict-lock-gate "RF4 at the gate of M5 is 0.2 V shared between crf4 and the gate within 0.5 %" -body {
     set rest [gilds::predict::ring tt $design 1.8 $vtune_1g]
-    set crf4 [expr {[dict get [gilds::tables::passive tt] mim_um2] * 8 * 8}]
+    set crf4 [expr {[dict get [gilds::tables::passive tt] mim_um2] * [dict get $design crf4 w] * [dict get $design crf4 l]}]
     set gate [dict get [gilds::predict::device tt $design inject [dict get $rest vgs_bias] [dict get $rest sa]] cgg]
     set hand [expr {0.2 * $crf4 / ($crf4 + $gate)}]
     expr {abs([dict get $figures gate_v] / $hand - 1) < 0.005 ? "within" : "predicted [dict get $figures gate_v], hand calculation $hand"}
@@ -163,7 +211,9 @@ test predict-window "the predicted VTUNE window at tt is the lock range at the o
 # M5 and M6 at a quarter of their width, as the fault m56_quarter plants them
 test predict-m56-quarter "at a quarter width the ring stops at every corner and VTUNE point, while the injection is not weaker" -body {
     set quarter $design
-    dict set quarter inject {w 4 l 0.5 nf 2}
+    set nf [expr {max(1, round([dict get $design inject nf] / 4.0))}]
+    dict set quarter inject [dict create w [expr {$nf * [dict get $design inject w] / [dict get $design inject nf]}] \
+        l [dict get $design inject l] nf $nf]
     set result {}
     foreach corner [dict keys [gilds::tables::corners]] {
         set params [gilds::sim::corner_params $corner]

@@ -168,4 +168,26 @@ test restcheck-standin "ngspice puts the split stand-in 7.2 mV off on O4P and no
     set checks
 } -result {1 1 fail o4p 1 1 1 1 1 1 1 1 0 1 11 fail o4p 1 1 1 1 1 1 1 1 0 1 11}
 
+# ngspice writes its notes unbuffered and its printed lines through a
+# buffer, so a note on the same channel can split a printed line; the
+# run keeps them apart, and every printed value must read whole
+test sim-notes "printed values stay whole when ngspice writes notes between them" -body {
+    set lines [list "* printed values with notes between them" "v1 a 0 1" "r1 a 0 1k" ".control" "op"]
+    for {set k 0} {$k < 300} {incr k} {
+        lappend lines "echo \"value_$k = $k.123456789\""
+        if {$k % 20 == 19} {
+            lappend lines nosuchcommand
+        }
+    }
+    lappend lines ".endc" ".end"
+    lassign [gilds::sim::run [join $lines \n] "" [file join $root build tests sim notes]] figures output
+    set whole 0
+    for {set k 0} {$k < 300} {incr k} {
+        if {[dict exists $figures value_$k] && [dict get $figures value_$k] == "$k.123456789"} {
+            incr whole
+        }
+    }
+    list $whole [regexp {nosuchcommand: no such command} $output]
+} -result {300 1}
+
 cleanupTests

@@ -139,6 +139,22 @@ test rf4-window-first "a window whose lower end is the first search run is worke
         [expr {[dict get $result centre_pct] > $centre_min && [dict get $result centre_pct] < $centre_max}]
 } -result {1 1 1 1 1 1 1}
 
+# a window that lies wholly below the first search run is found at the
+# second run, and its ends are then sought from where that run locked
+test rf4-window-below "a window below the first search run gives both its ends and its middle" -body {
+    set slope 0.5
+    set half 0.16e9
+    set vexact 0.62
+    set width [expr {2 * $half / $n / ($slope * 1e9)}]
+    set bottom [expr {$vexact - $width / 2}]
+    set top [expr {$vexact + $width / 2}]
+    set result [measure [tuned $slope $vexact $half]]
+    set vlock [dict get $result vtune_lock]
+    list [expr {$top < $first}] [close_to $vlock $vexact [expr {$last / 2 + 1e-6}]] \
+        [expr {[dict get $result window_lo_v] >= $bottom && [dict get $result window_lo_v] < $bottom + $last}] \
+        [expr {[dict get $result window_hi_v] <= $top && [dict get $result window_hi_v] > $top - $last}]
+} -result {1 1 1 1}
+
 test rf4-centre-above "a range that lies above the centre gives a positive centre_pct" -body {
     set low [below 22]
     set high [above 30]

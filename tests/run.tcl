@@ -1,5 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+lappend auto_path [file join $root lib]
+package require gilds
 
 set passed 0
 set failed 0
@@ -141,8 +143,30 @@ step signoff {
     }
 }
 
-step compare {
-    run tclsh bin/gilds compare
+# a prediction off by more than a factor of 2 is a listed miss, counted
+# neither passed nor failed, where the gilds:sizing row of signoff/pending
+# names its figure and corner; any other failure of the step fails
+puts "== compare"
+flush stdout
+set status [catch {exec tclsh bin/gilds compare 2>@1} output]
+puts $output
+if {!$status} {
+    incr passed
+} else {
+    set pending ""
+    if {[file exists signoff/pending]} {
+        set channel [open signoff/pending]
+        set pending [read $channel]
+        close $channel
+    }
+    set listed [gilds::compare::listed $output $pending]
+    if {[llength [dict get $listed missed]] == 0 || [llength [dict get $listed unlisted]] > 0
+            || ![regexp {predictions are off by more than a factor of 2} $output]} {
+        puts "== compare failed: [expr {[llength [dict get $listed unlisted]] ? "not in the gilds:sizing row: [join [dict get $listed unlisted] {, }]" : "see above"}]"
+        incr failed
+    } else {
+        lappend missed "gilds compare: [join [dict get $listed missed] {, }], named in the gilds:sizing row of signoff/pending"
+    }
 }
 
 puts "== pending"

@@ -18,12 +18,12 @@ test size-snap "sides snap to the grid and a device keeps at least one finger" -
 } -result {4.9 5.0 1 8}
 
 test size-slow-end-out-of-reach "a slow-end margin that no fixed share reaches fails with the best figure" -body {
-    sized_with targets.margin_low_pct 60
-} -match glob -result {error {fixed: no length of 0.5 0.6 0.65 0.7 0.75 0.8 brings the slow end to 0.625 GHz, the best gives 0.* GHz}}
+    sized_with targets.margin_low_pct 60 fixed.lengths {0.5 0.55}
+} -match glob -result {error {fixed: no length of 0.5 0.55 brings the slow end to 0.625 GHz, the best gives 0.* GHz}}
 
-test size-headroom "a fixed share that reaches the slow end only with the loads near saturation fails" -body {
-    sized_with fixed.headroom 1.5
-} -match glob -result {error {fixed: at l 0.65 the slow end reaches 0.8* GHz but the loads keep only 1.0* of the stage current in headroom}}
+test size-headroom "a fixed share that reaches the slow end with the loads just under the chosen headroom fails" -body {
+    sized_with fixed.headroom 1.1
+} -match glob -result {error {fixed: at l 0.55 the slow end reaches 0.79* GHz but the loads keep only 1.09 of the stage current in headroom}}
 
 test size-fast-end-out-of-reach "a fast-end margin that no degeneration reaches fails" -body {
     sized_with targets.margin_high_pct 200

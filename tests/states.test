@@ -35,6 +35,13 @@ test states-one "one state at every start passes both rows" -body {
     list [expr {$spread < 0.01}] [expr {$offset < 0.2}]
 } -result {1 1}
 
+# the read window of a run must hold the cycles of a slow ring; the
+# extracted core runs at 0.47 GHz at the slow end of ff_cold
+test states-slow "a ring at 0.42 GHz is read at every start" -body {
+    lassign [states f0 0.42] spread offset
+    list [expr {$spread < 0.01}] [expr {$offset < 0.2}]
+} -result {1 1}
+
 test states-spread-past "a frequency that follows the start just past the limit fails state_spread" -body {
     lassign [states spread 0.00275] spread offset
     list [expr {abs($spread - [expected_spread 0.00275 0]) < 0.01}] [expr {$spread > $::spread_limit}]

@@ -13,12 +13,14 @@ namespace eval gilds::bench {
     variable kick {amp_ua 0.2 delay_ps 100 edge_ps 10}
 
     # runs of the start-state bench: full swing by start_ns, then the
-    # frequency and offset over count cycles in the last tail_ns; the bias
-    # of the tail gates settles through 57 kOhm for about 100 ns after a
-    # VDD ramp, so a ramped start runs longer than a kicked one, and the
-    # 20 ps step moved the figures at tt by under 1 % of their limits
-    variable kicked {stop_ns 40 step_ps 20 start_ns 20 tail_ns 12 count 5}
-    variable ramped {stop_ns 150 step_ps 20 start_ns 60 tail_ns 12 count 5}
+    # frequency and offset over count cycles in the last tail_ns, which
+    # holds count + 1 cycles of a ring at 0.4 GHz (the extracted core runs
+    # at 0.47 GHz at the slow end of ff_cold); the bias of the tail gates
+    # settles through 57 kOhm for about 100 ns after a VDD ramp, so a
+    # ramped start runs longer than a kicked one, and the 20 ps step moved
+    # the figures at tt by under 1 % of their limits
+    variable kicked {stop_ns 43 step_ps 20 start_ns 20 tail_ns 15 count 5}
+    variable ramped {stop_ns 153 step_ps 20 start_ns 60 tail_ns 15 count 5}
 
     # starts of the start-state bench: differential and common-mode kick
     # peaks in uA (triangles of 20 ps, so 1 uA is 10 aC) and a VDD ramp
@@ -663,9 +665,11 @@ proc gilds::bench::lock {design name} {
 set runs = 0}
         lappend lines "* VTUNE search"
         lappend lines [search $name $n $centre]
+        # x keeps the search's last run, where the window ends start when
+        # the search has locked; resetting it here started both ends from
+        # the middle of the span when the lock came at a later search run
         lappend lines [string map $map {set part = 9
 set k = 0
-set x = 0.5
 set wsteps = 0
 set wa = 0
 set wb = 0

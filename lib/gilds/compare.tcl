@@ -206,6 +206,7 @@ proc gilds::compare::judge {predictions extracted} {
     set ratios {}
     set worst {}
     set misses 0
+    set missed {}
     dict for {corner measured} $extracted {
         if {![dict exists $predictions $corner]} {
             error "the predictions give no corner $corner"
@@ -229,6 +230,7 @@ proc gilds::compare::judge {predictions extracted} {
             dict set ratios $corner $name [dict create predicted $guess extracted $value ratio $ratio]
             if {$distance == Inf || $ratio > $high || $ratio < $low} {
                 incr misses
+                lappend missed [list $name $corner $ratio]
             }
             if {$worst eq "" || $distance > [dict get $worst distance]} {
                 set worst [dict create corner $corner figure $name ratio $ratio distance $distance]
@@ -237,7 +239,27 @@ proc gilds::compare::judge {predictions extracted} {
     }
     dict unset worst distance
     set verdict [expr {$misses > 0 ? "fail" : "pass"}]
-    dict create ratios $ratios worst $worst misses $misses verdict $verdict
+    dict create ratios $ratios worst $worst misses $misses missed $missed verdict $verdict
+}
+
+# the misses that gilds compare printed, as "figure at corner", and those
+# of them that the gilds:sizing row of the pending list does not name; a
+# run that printed no miss, or a miss that the row does not name, is for
+# the caller to fail
+proc gilds::compare::listed {output pending} {
+    set named {}
+    foreach {line pair} [regexp -all -inline -line {^miss: (\S+ at \S+), predicted over extracted \S+$} $output] {
+        lappend named $pair
+    }
+    set reason ""
+    regexp -line {^gilds:sizing\s+(.*)$} $pending -> reason
+    set unlisted {}
+    foreach pair $named {
+        if {![regexp "(^|\\W)[string map {. \\.} $pair](\\W|\$)" $reason]} {
+            lappend unlisted $pair
+        }
+    }
+    dict create missed $named unlisted $unlisted reason [string trim $reason]
 }
 
 # the ratios as a Markdown table, a cell being predicted/extracted = ratio

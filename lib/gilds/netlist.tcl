@@ -23,14 +23,14 @@ proc gilds::netlist::number {value} {
     return $text
 }
 
-# one kit transistor as one instance a finger, the way Magic extracts it, so
-# that every finger takes the model bin of its own width; the diffusion strips
-# at both ends are whole and the inner ones are shared between two fingers
-proc gilds::netlist::mos {name model drain gate source body size} {
+# the width, length and diffusion of each finger of a row of nf fingers,
+# as dicts of w l ad as pd ps; the diffusion strips at both ends are whole
+# and the inner ones are shared between two fingers, each finger taking half
+proc gilds::netlist::fingers {size} {
     set nf [dict get $size nf]
     set w [expr {double([dict get $size w]) / $nf}]
     set l [dict get $size l]
-    set lines {}
+    set result {}
     for {set k 1} {$k <= $nf} {incr k} {
         set left [strip [expr {$k - 1}] $nf $w]
         set right [strip $k $nf $w]
@@ -41,9 +41,22 @@ proc gilds::netlist::mos {name model drain gate source body size} {
             lassign $left ad pd
             lassign $right as ps
         }
+        lappend result [dict create w $w l $l ad $ad as $as pd $pd ps $ps]
+    }
+    return $result
+}
+
+# one kit transistor as one instance a finger, the way Magic extracts it, so
+# that every finger takes the model bin of its own width
+proc gilds::netlist::mos {name model drain gate source body size} {
+    set nf [dict get $size nf]
+    set lines {}
+    set k 0
+    foreach finger [fingers $size] {
+        incr k
         set values {}
-        foreach {key value} [list l $l w $w ad $ad as $as pd $pd ps $ps] {
-            lappend values $key=[number $value]
+        foreach key {l w ad as pd ps} {
+            lappend values $key=[number [dict get $finger $key]]
         }
         set suffix [expr {$nf > 1 ? "_$k" : ""}]
         lappend lines "x$name$suffix $drain $gate $source $body $model [join $values]"

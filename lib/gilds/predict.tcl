@@ -67,24 +67,28 @@ proc gilds::predict::current {corner design entry vgs vds {vsb 0}} {
     dict get [device $corner $design $entry $vgs $vds $vsb] id
 }
 
-# share of the drain junction of a row of nf fingers against nf whole strips
-proc gilds::predict::drain_share {size} {
-    set nf [dict get $size nf]
-    set wf [expr {double([dict get $size w]) / $nf}]
-    set area 0.0
-    for {set k 1} {$k <= $nf} {incr k} {
-        set strip [expr {$k % 2 ? $k : $k - 1}]
-        lassign [gilds::netlist::strip $strip $nf $wf] ad
-        set area [expr {$area + $ad / ($strip == 0 || $strip == $nf ? 1 : 2)}]
+# capacitance of the drain or source junctions of a device row of the
+# design at a reverse bias, summed over the fingers that the netlist writer
+# gives it, each strip's area, perimeter and gate edge once
+proc gilds::predict::junction {corner design entry side reverse} {
+    set kind [dict get [gilds::design::kinds] $entry]
+    set unit [gilds::tables::junction $kind $corner [expr {max(0.0, $reverse)}]]
+    set total 0.0
+    foreach finger [gilds::netlist::fingers [dict get $design $entry]] {
+        set area [dict get $finger [expr {$side eq "drain" ? "ad" : "as"}]]
+        set perimeter [dict get $finger [expr {$side eq "drain" ? "pd" : "ps"}]]
+        set total [expr {$total + [dict get $unit area] * $area + [dict get $unit perimeter] * $perimeter \
+            + [dict get $unit width] * [dict get $finger w]}]
     }
-    return [expr {$area / ($nf * 0.29 * $wf)}]
+    return $total
 }
 
-# resistance of a poly resistor of the design at a corner
+# resistance of a poly resistor of the design at a corner: its squares
+# and its two ends
 proc gilds::predict::resistance {corner design entry} {
     set kind [dict get [gilds::design::kinds] $entry]
-    set sheet [dict get [gilds::tables::passive $corner] ${kind}_sq]
-    expr {$sheet * [dict get $design $entry l] / 0.35}
+    set passive [gilds::tables::passive $corner]
+    expr {[dict get $passive ${kind}_sq] * [dict get $design $entry l] / 0.35 + [dict get $passive ${kind}_end]}
 }
 
 # operating point of the bias branches, which VTUNE does not move
@@ -161,7 +165,7 @@ proc gilds::predict::stack {corner design vdd vsg bias {swing 0}} {
     set vgs_pair [expr {$cm - $tail}]
     set pair [device $corner $design pair $vgs_pair $vgs_pair $tail]
     set load [device $corner $design load $vsg $drop]
-    set node [node $corner $design $pair $load $cm]
+    set node [node $corner $design $pair $load $cm $drop]
     set resistance [expr {1.0 / ([dict get $load gds] + [dict get $pair gds])}]
     set gain [expr {[dict get $pair gm] * $resistance}]
 
@@ -179,12 +183,12 @@ proc gilds::predict::stack {corner design vdd vsg bias {swing 0}} {
 
 # capacitance of one stage output: the next pair's gate with its
 # gate-drain part Miller-doubled, the own pair's gate-drain part doubled,
-# the drain junctions, the load's drain side, the dummy and the wiring
-proc gilds::predict::node {corner design pair load cm} {
+# the drain junctions of the pair (at cm) and the load (at its drop), the
+# load's gate-drain part, the dummy and the wiring
+proc gilds::predict::node {corner design pair load cm drop} {
     set dummy [device $corner $design dummy $cm 0]
-    expr {[dict get $pair cgg] + 3 * [dict get $pair cgd] \
-        + [dict get $pair cdb] * [drain_share [dict get $design pair]] \
-        + [dict get $load cdb] * [drain_share [dict get $design load]] + [dict get $load cgd] \
+    expr {[dict get $pair cgg] + 3 * [dict get $pair cgd] + [junction $corner $design pair drain $cm] \
+        + [junction $corner $design load drain $drop] + [dict get $load cgd] \
         + [dict get $dummy cgg] + [dict get $design targets wiring_ff] * 1e-15}
 }
 
@@ -297,7 +301,8 @@ proc gilds::predict::inject {corner design vdd vtune swing} {
     set m5 [device $corner $design inject $vgs_bias $sa]
     set m1 [device $corner $design tail [expr {$vb2 - $sa}] [expr {$tail_v - $sa}] $sa]
     set sources [expr {2 * ([dict get $m1 gm] + [dict get $m1 gmb] + [dict get $m1 gds])}]
-    set node [expr {2 * ([dict get $m1 cgs] + [dict get $m1 csb]) + [dict get $m5 cdb]}]
+    set node [expr {2 * ([dict get $m1 cgs] + [junction $corner $design tail source $sa]) \
+        + [junction $corner $design inject drain $sa]}]
     set into_tail [share $sources [dict get $m5 gds] $node $centre_hz]
 
     # 2f at the tail nodes, coupled to the tail ring gates, steers the
@@ -326,7 +331,8 @@ proc gilds::predict::mix {corner design ring m1 pair current_2f injected} {
     set out [expr {$centre_hz / $ratio}]
     set device [device $corner $design pair $vgs_pair $vgs_pair $tail_v]
     set conductance [expr {2 * ([dict get $device gm] + [dict get $device gmb] + [dict get $device gds])}]
-    set node [expr {2 * ([dict get $device cgs] + [dict get $device csb]) + [dict get $m1 cdb] + [dict get $m1 cgg]}]
+    set node [expr {2 * ([dict get $device cgs] + [junction $corner $design pair source $tail_v]) \
+        + [junction $corner $design tail drain $tail_v] + [dict get $m1 cgg]}]
     set into_pair [share $conductance [dict get $m1 gds] $node [expr {2 * $out}]]
     set first [dict get $pair first]
     set third [dict get $pair third]

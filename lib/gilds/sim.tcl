@@ -76,8 +76,14 @@ proc gilds::sim::run {deck netlist folder {name tt}} {
     file copy -force $init [file join $folder .spiceinit]
     set here [pwd]
     cd $folder
+    # ngspice buffers what it prints and writes its notes unbuffered, so a
+    # note taken on the same channel can land inside a printed line; the
+    # notes are kept apart and follow the printed output
     try {
-        catch {exec ngspice -b deck.sp 2>@1} output
+        catch {exec ngspice -b deck.sp 2>notes.txt} output
+        if {[file readable notes.txt]} {
+            append output \n[read_text notes.txt]
+        }
     } finally {
         cd $here
     }

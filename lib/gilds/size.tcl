@@ -153,8 +153,9 @@ proc gilds::size::core {choices} {
     # gate bias resistors: a high-pass corner of the tail-ring coupling
     set coupling [expr {$mim * [dict get $sized ctail w] * [dict get $sized ctail l] + $tail_gate}]
     set ohms [expr {1.0 / (2 * $pi * [dict get $choices rgate corner_mhz] * 1e6 * $coupling)}]
-    set sheet [dict get [gilds::tables::passive $corner] rxhigh_sq]
-    dict set sized rgate [dict create l [gilds::netlist::number [snap [expr {$ohms / $sheet * 0.35}] [dict get $grid res]]]]
+    set passive [gilds::tables::passive $corner]
+    set length [expr {($ohms - [dict get $passive rxhigh_end]) / [dict get $passive rxhigh_sq] * 0.35}]
+    dict set sized rgate [dict create l [gilds::netlist::number [snap $length [dict get $grid res]]]]
 
     # fixed share: the largest that leaves the slow end of VTUNE below
     # 1.0 GHz by the margin at every corner, with the loads in triode

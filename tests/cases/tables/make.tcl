@@ -50,3 +50,61 @@ set garbled [rows]
 lset garbled 3 [lreplace [lindex $garbled 3] 2 2 abc]
 table garbled $garbled
 table endless [rows] tt tt 27 0
+
+# stand-in junction tables: values linear in the reverse bias, which the
+# interpolation must return exactly
+proc junction_rows {} {
+    set rows {}
+    for {set k 0} {$k < 4} {incr k} {
+        set reverse [expr {0.05 * $k}]
+        set values {}
+        foreach scale {1e-15 4e-17 2e-16 7e-16 1e-16 1.4e-16} {
+            lappend values [format %.6g [expr {$scale * (1 - $reverse)}]]
+        }
+        lappend rows [join $values]
+    }
+    return $rows
+}
+
+proc junction {name body {corner tt} {process tt} {temp 27} {end 1}} {
+    global here
+    set lines [list "# stand-in junction table, written by tests/cases/tables/make.tcl for the table reader tests"]
+    lappend lines "corner $corner" "process $process" "temp $temp" "reverse 0 0.15 0.05"
+    lappend lines "columns nfet_area nfet_perimeter nfet_width pfet_area pfet_perimeter pfet_width"
+    lappend lines {*}$body
+    if {$end} {
+        lappend lines end
+    }
+    file mkdir [file join $here $name tt]
+    set channel [open [file join $here $name tt junction.tbl] w]
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+}
+
+junction junction-good [junction_rows]
+junction junction-cut [lrange [junction_rows] 0 1] tt tt 27 0
+junction junction-foreign [junction_rows] ss_cold ss -40
+set garbled [junction_rows]
+lset garbled 2 [lreplace [lindex $garbled 2] 4 4 abc]
+junction junction-garbled $garbled
+junction junction-endless [junction_rows] tt tt 27 0
+
+# stand-in passive tables: the ends of a resistor may be negative, its
+# sheet may not
+proc passive {name values} {
+    global here
+    set lines [list "# stand-in passive table, written by tests/cases/tables/make.tcl for the table reader tests"]
+    lappend lines "corner tt" "res typical" "cap typical" "temp 27"
+    foreach {key value} $values {
+        lappend lines "$key $value"
+    }
+    lappend lines end
+    file mkdir [file join $here $name tt]
+    set channel [open [file join $here $name tt passive.tbl] w]
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+}
+
+passive passive-good {rhigh_sq 350 rhigh_end 960 rxhigh_sq 2600 rxhigh_end -250 mim_um2 2e-15}
+passive passive-negative {rhigh_sq -350 rhigh_end 960 rxhigh_sq 2600 rxhigh_end -250 mim_um2 2e-15}
+passive passive-short {rhigh_sq 350 rxhigh_sq 2600 mim_um2 2e-15}

@@ -39,7 +39,7 @@ The plan expected 0.04 s to 0.13 s for each simulated ns on an extracted netlist
 
 ## Start-state bench
 
-A start-state run is 21 transient runs at a 20 ps maximum step: at each of three VTUNE points, six kicked starts of 40 ns and a VDD ramp of 150 ns, 1,170 ns in all. The 20 ps step halves the cost against 10 ps, and it moved the figures at tt by under 1 % of their limits (`doc/sizing.md`). A start that does not oscillate ends the run, so a failing design costs a few runs only. The times below are those of each corner's ngspice process inside the sign-off run of `.ci/run` on commit 9e9c012 (2026-12-24), two at a time on two cores.
+A start-state run is 21 transient runs at a 20 ps maximum step: at each of three VTUNE points, six kicked starts of 43 ns and a VDD ramp of 153 ns, 1,233 ns in all (40 ns, 150 ns and 1,170 ns until the re-sizing of 2026-12-25, which the figures of this section were measured on). The 20 ps step halves the cost against 10 ps, and it moved the figures at tt by under 1 % of their limits (`doc/sizing.md`). A start that does not oscillate ends the run, so a failing design costs a few runs only. The times below are those of each corner's ngspice process inside the sign-off run of `.ci/run` on commit 9e9c012 (2026-12-24), two at a time on two cores.
 
 | corner | states s | tuning s |
 |---|---|---|
@@ -68,11 +68,12 @@ At 0.33 s a simulated ns the benches still to come would not fit. The rf4 and rf
 
 ## Tables, sizing and predictions
 
-`make` sweeps the tables before it sizes the core. A table run is fifteen ngspice processes, three at each corner: the NMOS with six VSB values, nine geometries and 2,701 bias points each, the PMOS with three geometries, and the passive parts. `gilds tables` runs them side by side on the cores that `nproc` reports and then writes the tables in Tcl, which takes most of its time. Sizing and the predictions run in tclsh on one core from the tables.
+`make` sweeps the tables before it sizes the core. A table run is twenty ngspice processes, four at each corner: the NMOS with six VSB values, ten geometries and 2,701 bias points each, the PMOS with three geometries, the passive parts, and the junction probes (ten devices at 41 reverse biases). Before the re-sizing of 2026-12-25 it was fifteen, with nine NMOS geometries and no junction probes. `gilds tables` runs them side by side on the cores that `nproc` reports and then writes the tables in Tcl, which takes most of its time. Sizing and the predictions run in tclsh on one core from the tables.
 
 | step | wall time | CPU time | run |
 |---|---|---|---|
 | `gilds tables`, eight cores | 78 s | 164 s | `time tclsh bin/gilds tables`, 2026-12-24 |
+| `gilds tables`, eight cores, after the re-sizing | 135 s | 276 s | `/usr/bin/time tclsh bin/gilds tables`, 2026-12-25, the machine otherwise idle |
 | `gilds size` | 33 s | 33 s | `time tclsh bin/gilds size`, 2026-12-24 |
 | `gilds predict` | 24 s | 23 s | `time tclsh bin/gilds predict`, 2026-12-24 |
 | `gilds compare`, the predictions included | 23 s | 22 s | `time tclsh bin/gilds compare`, 2026-12-24 |

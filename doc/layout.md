@@ -60,3 +60,27 @@ The supply routing does not set the frequency. At the seven VTUNE points of the 
 | every resistor and the capacitors of g5, g6 and vb2 removed | 0.789 | 0.465 |
 
 The wiring capacitance of the tail-gate nodes g1 to g4 (16 fF to 25 fF each, mostly the feeders from the tail gates down to the gate resistors and the channels from the tail capacitors) divides the drive that the tail capacitors carry from the tail nodes, which weakens the progressive mixing of the tail ring. The ring then swings less and runs faster at the slow end and slower at the fast end. The sizing does not count this capacitance. Shortening the feeders or counting them in the sizing belongs to the sizing and the tail-ring layout, and stands in the `gilds:sizing` row of `signoff/pending`.
+
+## After the re-sizing
+
+The re-sizing of 2026-12-25 (`doc/sizing.md`, section on the choices) drew the core anew from the same layout script: six pair fingers instead of eight, seven fingers of M5 and M6 instead of eight, and a 2 um load. The cell is 33.5 um by 47.0 um (1,575 um² against 1,719 um²), clean in DRC and LVS.
+
+`gilds restcheck` on the extracted netlist of the re-sized core (2026-12-25) gave, as the largest difference in mV over both corners and both VTUNE ends, every node / without drains and sources:
+
+| net | earlier sizes, commit e5cf548 | re-sized |
+|---|---|---|
+| VDD | -20.7 / -0.4 | -23.2 / -1.4 |
+| VSS | 4.4 / 0.9 | 4.4 / 1.1 |
+| IBIAS, g5, g6 | 4.5 / 4.5 | 4.6 / 4.6 |
+| vlg | -19.1 / -17.1 | -18.3 / -16.2 |
+| vpb | -13.8 / -11.4 | -13.8 / -11.4 |
+| vb2 | 9.4 / 1.2 | 9.4 / 1.2 |
+| ntd | -16.9 / -16.9 | -16.7 / -16.7 |
+| t1 to t4 | -14.8 / -10.5 | -22.8 / -18.9 |
+| o1 to o4 | -10.3 / -10.2 | -19.6 / -19.0 |
+| sa, sb | -9.5 / -9.2 | -9.7 / -7.5 |
+| g1 to g4 | 1.2 / 1.2 | 1.2 / 1.2 |
+
+The supply wiring stays within 1.4 mV of VDD and 1.1 mV of VSS. The stage outputs and the tail nodes now sit about 19 mV to 23 mV low, against 10 mV to 15 mV before. A likely cause, not traced by a probe, is the diffusion resistance of the narrower load: it adds in series with the load's triode channel, which drops about 0.2 V at rest, and it grows as the width falls from 2.5 um to 2 um. The row stays open in `signoff/pending`. The first run of the check on this netlist failed on its own output: ngspice needed gmin stepping at tt, and its note came out inside a printed line. `gilds::sim::run` now keeps ngspice's notes apart from its printed output, and the test `sim-notes` holds 300 printed values whole with notes between them (it reads 299 of them on the code before the change).
+
+The tail-gate nodes still carry 15.9 fF (g4) to 25.2 fF (g3) of wiring capacitance, and the stage outputs 9.2 fF (o1p) to 12.8 fF (O4N), summed from the extracted netlist. The tuning bench at tt on the schematic of the re-sized core (`signoff sim signoff/pmilfd4.toml tuning --corner tt --schematic`, 2026-12-25) gave 0.736 GHz at the slow end and 2.240 GHz at the fast end, against 0.840 GHz and 1.428 GHz extracted in the re-sizing run: 14 % faster at the slow end (25 % on the earlier sizes) and 36 % slower at the fast end (31 %).
