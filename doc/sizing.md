@@ -1,6 +1,6 @@
 # Sizing of the divider core
 
-`gilds size` derives every size of `pmilfd4_core` from the targets and design choices in `designs/pmilfd4.tcl` and writes them to `designs/pmilfd4.sized.tcl`, which the netlist, bench and layout writers read. It works from gm/ID tables of the two kit transistors, and `gilds predict` uses the same tables to predict the figures of the tuning, headroom and rf4 benches at every corner. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. The core was re-sized on 2026-12-25, once the drain junctions and the ends of the poly resistors were counted as the netlist gives them (the sections on the device tables and on the choices below). Measured figures of the re-sized core come from the sign-off run of the working tree of that change (`signoff run signoff/pmilfd4.toml -j 6` on a copy of the tree before its commit, 2026-12-25, extracted netlists with resistance and capacitance), named below as the re-sizing run, unless another run is named. Sections that still give figures of the earlier sizes (pair 8 x 2 um, loads 1 x 2.5 um, M5 and M6 8 x 2 um, fixed share 0.65 um, degeneration 7.7 um, up to commit 989552a) say so.
+`gilds size` derives every size of `pmilfd4_core` from the targets and design choices in `designs/pmilfd4.tcl` and writes them to `designs/pmilfd4.sized.tcl`, which the netlist, bench and layout writers read. It works from gm/ID tables of the two kit transistors, and `gilds predict` uses the same tables to predict the figures of the tuning, headroom and rf4 benches at every corner. The circuit is the one of the reference paper, Progressive Mixing Injection Locked Frequency Divider, section II. The core was re-sized on 2026-12-25, once the drain junctions and the ends of the poly resistors were counted as the netlist gives them (the sections on the device tables and on the choices below). Measured figures of the re-sized core come from the sign-off run of the working tree of that change (`signoff run signoff/pmilfd4.toml -j 5` on a copy of the tree before its commit 87af422, 2026-12-25, extracted netlists with resistance and capacitance; the commit added the listed miss of the compare step, tests and documents to that tree, and nothing that a bench or the layout reads), named below as the re-sizing run, unless another run is named. Sections that still give figures of the earlier sizes (pair 8 x 2 um, loads 1 x 2.5 um, M5 and M6 8 x 2 um, fixed share 0.65 um, degeneration 7.7 um, up to commit 989552a) say so.
 
 ## Device tables
 
