@@ -143,6 +143,14 @@ step signoff {
     }
 }
 
+# the text of the pending list, read once; none is an empty list
+set pending ""
+if {[file exists signoff/pending]} {
+    set channel [open signoff/pending]
+    set pending [read $channel]
+    close $channel
+}
+
 # a prediction off by more than a factor of 2 is a listed miss, counted
 # neither passed nor failed, where the gilds:sizing row of signoff/pending
 # names its figure and corner; any other failure of the step fails
@@ -153,12 +161,6 @@ puts $output
 if {!$status} {
     incr passed
 } else {
-    set pending ""
-    if {[file exists signoff/pending]} {
-        set channel [open signoff/pending]
-        set pending [read $channel]
-        close $channel
-    }
     set listed [gilds::compare::listed $output $pending]
     if {[llength [dict get $listed missed]] == 0 || [llength [dict get $listed unlisted]] > 0
             || ![regexp {predictions are off by more than a factor of 2} $output]} {
@@ -170,11 +172,7 @@ if {!$status} {
 }
 
 puts "== pending"
-if {[file exists signoff/pending]} {
-    set channel [open signoff/pending]
-    puts [read $channel]
-    close $channel
-}
+puts $pending
 
 step extract {
     run signoff extract signoff/pmilfd4.toml pmilfd4_core
@@ -185,15 +183,11 @@ step extract {
 puts "== restcheck"
 flush stdout
 set listed ""
-if {[file exists signoff/pending]} {
-    set channel [open signoff/pending]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^gilds:restcheck(?:\s+(.*))?$} $line -> reason]} {
-            set listed "gilds:restcheck: [string trim $reason]"
-            break
-        }
+foreach line [split $pending \n] {
+    if {[regexp {^gilds:restcheck(?:\s+(.*))?$} $line -> reason]} {
+        set listed "gilds:restcheck: [string trim $reason]"
+        break
     }
-    close $channel
 }
 if {[catch {run tclsh bin/gilds restcheck} message]} {
     if {$listed eq ""} {

@@ -248,14 +248,14 @@ proc gilds::compare::judge {predictions extracted} {
 # the caller to fail
 proc gilds::compare::listed {output pending} {
     set named {}
-    foreach {line pair} [regexp -all -inline -line {^miss: (\S+ at \S+), predicted over extracted \S+$} $output] {
+    foreach {line pair} [regexp -all -inline -line {^miss: (\w+ at \w+), predicted over extracted \S+$} $output] {
         lappend named $pair
     }
     set reason ""
     regexp -line {^gilds:sizing\s+(.*)$} $pending -> reason
     set unlisted {}
     foreach pair $named {
-        if {![regexp "(^|\\W)[string map {. \\.} $pair](\\W|\$)" $reason]} {
+        if {![regexp "(^|\\W)${pair}(\\W|\$)" $reason]} {
             lappend unlisted $pair
         }
     }

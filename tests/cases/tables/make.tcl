@@ -27,20 +27,26 @@ proc rows {} {
     return $rows
 }
 
-proc table {name body {corner tt} {process tt} {temp 27} {end 1}} {
+# one stand-in table file of a kind in case folder name, its lines after
+# the comment line, with or without the end line
+proc emit {name kind lines {end 1}} {
     global here
-    set lines [list "# stand-in nfet table, written by tests/cases/tables/make.tcl for the table reader tests"]
-    lappend lines "model sky130_fd_pr__nfet_01v8" "corner $corner" "process $process" "temp $temp"
-    lappend lines "vgs 0 0.075 0.025" "vds 0 0.05 0.05" "vsb 0 0 0.25"
-    lappend lines "columns id gm gds gmb vth vdsat cgg cgd cgs cdb csb" "geometry 0.15 2 8"
-    lappend lines {*}$body
+    set lines [linsert $lines 0 "# stand-in $kind table, written by tests/cases/tables/make.tcl for the table reader tests"]
     if {$end} {
         lappend lines end
     }
+    set file [dict get {nfet nfet.tbl junction junction.tbl passive passive.tbl} $kind]
     file mkdir [file join $here $name tt]
-    set channel [open [file join $here $name tt nfet.tbl] w]
+    set channel [open [file join $here $name tt $file] w]
     puts -nonewline $channel [join $lines \n]\n
     close $channel
+}
+
+proc table {name body {corner tt} {process tt} {temp 27} {end 1}} {
+    set lines [list "model sky130_fd_pr__nfet_01v8" "corner $corner" "process $process" "temp $temp"]
+    lappend lines "vgs 0 0.075 0.025" "vds 0 0.05 0.05" "vsb 0 0 0.25"
+    lappend lines "columns id gm gds gmb vth vdsat cgg cgd cgs cdb csb" "geometry 0.15 2 8"
+    emit $name nfet [concat $lines $body] $end
 }
 
 table good [rows]
@@ -67,18 +73,9 @@ proc junction_rows {} {
 }
 
 proc junction {name body {corner tt} {process tt} {temp 27} {end 1}} {
-    global here
-    set lines [list "# stand-in junction table, written by tests/cases/tables/make.tcl for the table reader tests"]
-    lappend lines "corner $corner" "process $process" "temp $temp" "reverse 0 0.15 0.05"
+    set lines [list "corner $corner" "process $process" "temp $temp" "reverse 0 0.15 0.05"]
     lappend lines "columns nfet_area nfet_perimeter nfet_width pfet_area pfet_perimeter pfet_width"
-    lappend lines {*}$body
-    if {$end} {
-        lappend lines end
-    }
-    file mkdir [file join $here $name tt]
-    set channel [open [file join $here $name tt junction.tbl] w]
-    puts -nonewline $channel [join $lines \n]\n
-    close $channel
+    emit $name junction [concat $lines $body] $end
 }
 
 junction junction-good [junction_rows]
@@ -92,17 +89,11 @@ junction junction-endless [junction_rows] tt tt 27 0
 # stand-in passive tables: the ends of a resistor may be negative, its
 # sheet may not
 proc passive {name values} {
-    global here
-    set lines [list "# stand-in passive table, written by tests/cases/tables/make.tcl for the table reader tests"]
-    lappend lines "corner tt" "res typical" "cap typical" "temp 27"
+    set lines [list "corner tt" "res typical" "cap typical" "temp 27"]
     foreach {key value} $values {
         lappend lines "$key $value"
     }
-    lappend lines end
-    file mkdir [file join $here $name tt]
-    set channel [open [file join $here $name tt passive.tbl] w]
-    puts -nonewline $channel [join $lines \n]\n
-    close $channel
+    emit $name passive $lines
 }
 
 passive passive-good {rhigh_sq 350 rhigh_end 960 rxhigh_sq 2600 rxhigh_end -250 mim_um2 2e-15}
