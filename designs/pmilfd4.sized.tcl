@@ -4,7 +4,6 @@
 set design {
     targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 22 margin_high_pct 45}
     replica {w 1 l 0.15 nf 1}
-    dummy   {w 1 l 0.15 nf 1}
     bias    {w 4 l 0.5 nf 2}
     tune    {w 4 l 0.5 nf 2}
     mirror  {w 4 l 0.5 nf 2}
@@ -22,4 +21,16 @@ set design {
     crf4    {w 7.4 l 7.4}
     cload   {w 7.2 l 7.2}
     rgate   {l 10.1}
+
+    shifter  {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 2}
+    couple   {w 4 l 4}
+    feedback {l 10}
+    inv1n    {w 0.84 l 0.15 nf 1}
+    inv1p    {w 2.2 l 0.15 nf 1}
+    inv2n    {w 0.84 l 0.15 nf 1}
+    inv2p    {w 2.2 l 0.15 nf 1}
+    inv3n    {w 1.68 l 0.15 nf 2}
+    inv3p    {w 4.4 l 0.15 nf 2}
+    inv4n    {w 4.2 l 0.15 nf 5}
+    inv4p    {w 11 l 0.15 nf 5}
 }

@@ -25,7 +25,6 @@ set design {
     pair    {l 0.15 wf 2.0 gm_id 17.6}
     load    {l 0.15 wf 2.0 headroom 1.33}
     replica {l 0.15 wf 1.0 nf 1}
-    dummy   {l 0.15 wf 1.0 nf 1}
 
     tail    {l 0.15 wf 2.0 gm_id 10}
     inject  {l 0.5 wf 2.0}
@@ -45,4 +44,14 @@ set design {
     crf2    {ratio 10}
     crf4    {ratio 2.5}
     cload   {ratio 5}
+
+    shifter {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 2 gain 2.5}
+    invn    {l 0.15 wf 0.42}
+    invp    {l 0.15 widths {0.9 1.0 1.1 1.2 1.3}}
+    couple  {ratio 5}
+    feedback {l 10}
+
+    amplifier {current_ua 100 pair_gm_id 12 load_gm_id 8}
+    ampn    {l 0.15 wf 1.0}
+    ampp    {l 0.15 wf 1.0}
 }

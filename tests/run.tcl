@@ -112,7 +112,7 @@ proc run {args} {
     }
 }
 
-suites {tests/rf4.test tests/vstep.test tests/rf2.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test tests/restcheck.test tests/cost.test}
+suites {tests/rf4.test tests/vstep.test tests/rf2.test tests/bench.test tests/states.test tests/design.test tests/netlist.test tests/compare.test tests/restcheck.test tests/cost.test tests/shifter.test}
 
 step build {
     run make all

@@ -42,15 +42,11 @@ namespace eval gilds::bench {
 }
 
 proc gilds::bench::dut {design {inputs "0 0 0 0"}} {
-    set dummy [dict get $design dummy]
-    set w [expr {double([dict get $dummy w]) / [dict get $dummy nf]}]
-    set l [dict get $dummy l]
     set lines [list "xdut VDD 0 VTUNE IBIAS $inputs O4P O4N pmilfd4_core"]
-    lappend lines "* stage 4 carries the load of the other stages"
-    for {set k 1} {$k <= [dict get $dummy nf]} {incr k} {
-        lappend lines "xload4p_$k 0 O4P 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
-        lappend lines "xload4n_$k 0 O4N 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
-    }
+    lappend lines "* stage 4 drives the shifter's receivers, on a supply of their own as in the top cell"
+    lappend lines {vload VDDO 0 {vdd}}
+    lappend lines [gilds::netlist::receiver $design O4P 4p dg4p dq4p VDDO 0]
+    lappend lines [gilds::netlist::receiver $design O4N 4n dg4n dq4n VDDO 0]
     return [join $lines \n]
 }
 
@@ -1022,5 +1018,137 @@ end
 echo "slips = $figure"
 .endc
 .end}]
+    return [join $lines \n]\n
+}
+
+# the shifter bench: one run at each corner of the input table, whose
+# coupled inputs settle for settle cycles before the duty of each output is
+# read over the count cycles from its first rise after them; a run lasts
+# two cycles more, so that the last rise read falls inside it. On the
+# schematic a settle of 30 cycles moved no duty by over 0.001 point, and
+# the 5 ps step read every duty within 0.03 point of a 0.5 ps step at all
+# five corners
+namespace eval gilds::bench {
+    variable shifter_run {step_ps 5 settle 10 count 20}
+}
+
+# control lines that read the duty of one output, print 0 for it where it
+# does not switch once a cycle at VDDO/2, and keep the duty furthest from
+# 50 % in the variables name_far and name_worst
+proc gilds::bench::shifter_duty {node name period} {
+    variable shifter_run
+    dict with shifter_run {}
+    set cycles {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend cycles $k
+    }
+    set map [list @node $node @name $name @from [format %.6g [expr {$settle * $period}]] \
+        @last [expr {$count + 1}] @count $count @cycles $cycles @span [format %.6g [expr {$count * $period}]]]
+    return [string map $map {    let first = -1
+    let last = -1
+    let high = 0
+    let ok = 1
+    meas tran first when v(@node)=$&half rise=1 td=@fromn
+    meas tran last when v(@node)=$&half rise=@last td=@fromn
+    if first < 0 | last < 0
+      let ok = 0
+      echo "shifter: @node does not rise through VDDO/2 @last times after the settle at amplitude $amplitude V and common mode $common V, so its duty is not measured"
+    else
+      let span = (last - first) * 1e9
+      if abs(span - @span) > 0.01 * @span
+        let ok = 0
+        echo "shifter: @count cycles of @node take $&span ns at amplitude $amplitude V and common mode $common V, so it does not follow the input and its duty is not measured"
+      end
+    end
+    if ok = 1
+      foreach k @cycles
+        let rising = -1
+        let falling = -1
+        meas tran rising when v(@node)=$&half rise=$k td=@fromn
+        meas tran falling when v(@node)=$&half fall=$k td=$&first
+        if rising < 0 | falling < 0
+          let ok = 0
+          echo "shifter: crossing $k of @node is not measured at amplitude $amplitude V and common mode $common V, so neither is its duty"
+          break
+        end
+        let high = high + falling - rising
+      end
+    end
+    if ok = 1
+      let duty = high / (last - first) * 100
+      set @name = "$&duty"
+      let far = abs(duty - 50)
+      if far > $@name_far
+        set @name_far = "$&far"
+        set @name_worst = "$&duty"
+      end
+    else
+      set @name = 0
+      set @name_fail = 1
+    end}]
+}
+
+# the duty of OUT and OUTB and the VDDO current of the shifter alone, with
+# a differential sine at the output frequency at each corner of its input
+# table; amp is the differential peak amplitude, as the core benches read it
+proc gilds::bench::shifter {design} {
+    variable shifter_run
+    set table [dict get $design shifter]
+    set fin [regsub {e\+0*} [format %.6g [expr {[dict get $design targets fout_ghz] * 1e9}]] e]
+    set period [expr {1e9 / $fin}]
+    dict with shifter_run {}
+    set from [format %.6g [expr {$settle * $period}]]
+    set to [format %.6g [expr {($settle + $count) * $period}]]
+    set stop [format %.6g [expr {($settle + $count + 2) * $period}]]
+
+    set lines [list [header "cml2cmos duty cycle bench"]]
+    lappend lines ".param amp=[dict get $table amp_min] cm=[dict get $table cm_min] fin=$fin"
+    lappend lines {vddo VDDO 0 {vdd}}
+    lappend lines {vinp INP 0 sin({cm} {amp / 2} {fin})}
+    lappend lines {vinn INN 0 sin({cm} {-amp / 2} {fin})}
+    lappend lines {xdut VDDO 0 INP INN OUT OUTB cml2cmos}
+    lappend lines {cout OUT 0 {cload}}
+    lappend lines {coutb OUTB 0 {cload}}
+    lappend lines {.control}
+    lappend lines {set most = 0}
+    foreach name {outp outn} {
+        lappend lines "set $name = 0\nset ${name}_far = -1\nset ${name}_worst = 0\nset ${name}_fail = 0"
+    }
+
+    lappend lines "* corners of the input table"
+    lappend lines [string map [list @amps "[dict get $table amp_min] [dict get $table amp_max]" \
+        @commons "[dict get $table cm_min] [dict get $table cm_max]" @step $step_ps @stop $stop \
+        @from $from @to $to] {foreach amplitude @amps
+  foreach common @commons
+    alterparam amp = $amplitude
+    alterparam cm = $common
+    reset
+    tran @stepp @stopn
+    let half = mean(v(VDDO)) / 2
+    meas tran supply avg i(vddo) from=@fromn to=@ton
+    let ma = -supply * 1e3
+    if ma > $most
+      set most = "$&ma"
+    end}]
+    lappend lines [shifter_duty OUT outp $period]
+    lappend lines [shifter_duty OUTB outn $period]
+    lappend lines {    echo "shifter: amplitude $amplitude V, common mode $common V, OUT $outp %, OUTB $outn %, VDDO $&ma mA"
+  end
+end}
+
+    lappend lines "* figures, the failing value 0 for an output not measured at every corner"
+    lappend lines {if $outp_fail = 1
+  echo "outp_pct = 0"
+else
+  echo "outp_pct = $outp_worst"
+end
+if $outn_fail = 1
+  echo "outn_pct = 0"
+else
+  echo "outn_pct = $outn_worst"
+end
+echo "vddo_ma = $most"
+.endc
+.end}
     return [join $lines \n]\n
 }

@@ -6,7 +6,6 @@ namespace eval gilds::design {
         targets {fout_ghz swing_v wiring_ff margin_low_pct margin_high_pct}
         pair    {w l nf}
         load    {w l nf}
-        dummy   {w l nf}
         tail    {w l nf}
         inject  {w l nf}
         bias    {w l nf}
@@ -23,6 +22,17 @@ namespace eval gilds::design {
         crf2    {w l}
         crf4    {w l}
         cload   {w l}
+        shifter {amp_min amp_max cm_min cm_max wiring_ff}
+        couple  {w l}
+        feedback {l}
+        inv1n   {w l nf}
+        inv1p   {w l nf}
+        inv2n   {w l nf}
+        inv2p   {w l nf}
+        inv3n   {w l nf}
+        inv3p   {w l nf}
+        inv4n   {w l nf}
+        inv4p   {w l nf}
     }
 
     # the targets and choices of a design file, from which gilds size
@@ -32,7 +42,6 @@ namespace eval gilds::design {
         pair    {l wf gm_id}
         load    {l wf headroom}
         replica {l wf nf}
-        dummy   {l wf nf}
         tail    {l wf gm_id}
         inject  {l wf}
         bias    {l wf nf}
@@ -48,14 +57,25 @@ namespace eval gilds::design {
         crf2    {ratio}
         crf4    {ratio}
         cload   {ratio}
+        shifter {amp_min amp_max cm_min cm_max wiring_ff gain}
+        invn    {l wf}
+        invp    {l widths}
+        couple  {ratio}
+        feedback {l}
+        amplifier {current_ua pair_gm_id load_gm_id}
+        ampn    {l wf}
+        ampp    {l wf}
     }
 
     # the kind of part of each entry
     variable kinds {
-        pair nfet load pfet dummy nfet tail nfet inject nfet bias nfet
+        pair nfet load pfet tail nfet inject nfet bias nfet
         fixed nfet tune nfet degen rhigh replica pfet mirror nfet
         pdiode pfet psource pfet gbias nfet rgate rxhigh
         ctail mim crf2 mim crf4 mim cload mim
+        couple mim feedback rxhigh invn nfet invp pfet
+        inv1n nfet inv1p pfet inv2n nfet inv2p pfet inv3n nfet inv3p pfet inv4n nfet inv4p pfet
+        ampn nfet ampp pfet
     }
 
     # kit limits that a size must respect
@@ -78,7 +98,7 @@ proc gilds::design::read {path} {
 proc gilds::design::choices {path} {
     variable choices
     set design [evaluate $path]
-    entries $design $choices $path lengths
+    entries $design $choices $path {lengths widths}
     dict for {entry names} $choices {
         if {"nf" in $names && ![string is integer -strict [dict get $design $entry nf]]} {
             error "$path: $entry.nf = \"[dict get $design $entry nf]\" is not a whole number"
@@ -159,7 +179,7 @@ proc gilds::design::check {design {where design}} {
     # device limits of the kit
     dict for {entry names} $fields {
         set value [dict get $design $entry]
-        if {$entry eq "targets"} {
+        if {$entry in {targets shifter}} {
             continue
         }
         if {"nf" in $names} {

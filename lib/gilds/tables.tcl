@@ -115,16 +115,20 @@ proc gilds::tables::geometries {design} {
             continue
         }
         set size [dict get $design $entry]
-        if {[dict exists $size wf]} {
-            set wf [dict get $size wf]
+        if {[dict exists $size widths]} {
+            set widths [dict get $size widths]
+        } elseif {[dict exists $size wf]} {
+            set widths [list [dict get $size wf]]
         } else {
-            set wf [expr {double([dict get $size w]) / [dict get $size nf]}]
+            set widths [list [expr {double([dict get $size w]) / [dict get $size nf]}]]
         }
         set lengths [expr {[dict exists $size lengths] ? [dict get $size lengths] : [dict get $size l]}]
         foreach l $lengths {
-            set pair [list $l [gilds::netlist::number $wf]]
-            if {$pair ni [dict get $found $kind]} {
-                dict lappend found $kind $pair
+            foreach wf $widths {
+                set pair [list $l [gilds::netlist::number $wf]]
+                if {$pair ni [dict get $found $kind]} {
+                    dict lappend found $kind $pair
+                }
             }
         }
     }
