@@ -22,15 +22,15 @@ set design {
     cload   {w 7.2 l 7.2}
     rgate   {l 10.1}
 
-    shifter  {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 2}
+    shifter  {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5}
     couple   {w 4 l 4}
-    feedback {l 10}
-    inv1n    {w 0.84 l 0.15 nf 1}
-    inv1p    {w 2.2 l 0.15 nf 1}
-    inv2n    {w 0.84 l 0.15 nf 1}
-    inv2p    {w 2.2 l 0.15 nf 1}
-    inv3n    {w 1.68 l 0.15 nf 2}
-    inv3p    {w 4.4 l 0.15 nf 2}
-    inv4n    {w 4.2 l 0.15 nf 5}
-    inv4p    {w 11 l 0.15 nf 5}
+    feedback {l 5}
+    inv1n    {w 1.26 l 0.15 nf 3}
+    inv1p    {w 3.3 l 0.15 nf 3}
+    inv2n    {w 0.84 l 0.15 nf 2}
+    inv2p    {w 2.2 l 0.15 nf 2}
+    inv3n    {w 1.26 l 0.15 nf 3}
+    inv3p    {w 3.3 l 0.15 nf 3}
+    inv4n    {w 2.94 l 0.15 nf 7}
+    inv4p    {w 7.7 l 0.15 nf 7}
 }

@@ -45,8 +45,8 @@ proc gilds::bench::dut {design {inputs "0 0 0 0"}} {
     set lines [list "xdut VDD 0 VTUNE IBIAS $inputs O4P O4N pmilfd4_core"]
     lappend lines "* stage 4 drives the shifter's receivers, on a supply of their own as in the top cell"
     lappend lines {vload VDDO 0 {vdd}}
-    lappend lines [gilds::netlist::receiver $design O4P 4p dg4p dq4p VDDO 0]
-    lappend lines [gilds::netlist::receiver $design O4N 4n dg4n dq4n VDDO 0]
+    lappend lines [gilds::netlist::receiver $design O4P 4p dg4p dm4p dq4p VDDO 0]
+    lappend lines [gilds::netlist::receiver $design O4N 4n dg4n dm4n dq4n VDDO 0]
     return [join $lines \n]
 }
 

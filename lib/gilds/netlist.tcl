@@ -84,13 +84,15 @@ proc gilds::netlist::res {name model a b size {body VSS}} {
 
 # the input of the shifter on one output: the coupling capacitor, its top
 # plate on the gate, and the first inverter biased through its feedback
-# resistor; the core carries copies of it on stages 1 to 3
-proc gilds::netlist::receiver {design input suffix gate output supply ground} {
+# resistor, drawn folded as two equal pieces in series; the core carries
+# copies of it on stages 1 to 3
+proc gilds::netlist::receiver {design input suffix gate middle output supply ground} {
     variable nfet
     variable pfet
     variable rxhigh
     set lines [list [cap couple$suffix $gate $input [dict get $design couple]]]
-    lappend lines [res feedback$suffix $rxhigh $output $gate [dict get $design feedback] $ground]
+    lappend lines [res feedback${suffix}_1 $rxhigh $output $middle [dict get $design feedback] $ground]
+    lappend lines [res feedback${suffix}_2 $rxhigh $middle $gate [dict get $design feedback] $ground]
     lappend lines [mos inv1n$suffix $nfet $output $gate $ground $ground [dict get $design inv1n]]
     lappend lines [mos inv1p$suffix $pfet $output $gate $supply $supply [dict get $design inv1p]]
     return [join $lines \n]
@@ -106,7 +108,7 @@ proc gilds::netlist::shifter {design} {
     lappend lines ".subckt cml2cmos [join $shifter_ports]"
     foreach {side input output} {p INP OUT n INN OUTB} {
         lappend lines "* path to $output"
-        lappend lines [receiver $design $input $side g$side a1$side VDDO VSS]
+        lappend lines [receiver $design $input $side g$side m$side a1$side VDDO VSS]
         for {set k 2} {$k <= 4} {incr k} {
             set from a[expr {$k - 1}]$side
             set to [expr {$k == 4 ? $output : "a$k$side"}]
@@ -143,8 +145,8 @@ proc gilds::netlist::core {design {order feed}} {
         lappend lines [mos load${k}p $pfet $outp vlg VDD VDD [dict get $design load]]
         lappend lines [mos load${k}n $pfet $outn vlg VDD VDD [dict get $design load]]
         if {$k < 4} {
-            lappend lines [receiver $design $outp ${k}p dg${k}p dq${k}p VDD VSS]
-            lappend lines [receiver $design $outn ${k}n dg${k}n dq${k}n VDD VSS]
+            lappend lines [receiver $design $outp ${k}p dg${k}p dm${k}p dq${k}p VDD VSS]
+            lappend lines [receiver $design $outn ${k}n dg${k}n dm${k}n dq${k}n VDD VSS]
         }
         set previous [list $outp $outn]
     }
