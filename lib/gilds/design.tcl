@@ -57,7 +57,7 @@ namespace eval gilds::design {
         crf2    {ratio}
         crf4    {ratio}
         cload   {ratio}
-        shifter {amp_min amp_max cm_min cm_max wiring_ff gain}
+        shifter {amp_min amp_max cm_min cm_max wiring_ff gain second}
         invn    {l wf}
         invp    {l widths}
         couple  {ratio}

@@ -15,6 +15,10 @@ namespace eval gilds::predict {
 
     # phase points of a quarter or half cycle in the Fourier sums
     variable phases 8
+
+    # copies of the shifter's receiver on the core's supply, one on each
+    # output of stages 1 to 3
+    variable copies 6
 }
 
 # zero of a function that rises with x between low and high, by bisection;
@@ -127,12 +131,14 @@ proc gilds::predict::replica {corner design vdd vtune vgs_bias} {
 
 # the ring at rest and its free-running frequency at one VTUNE and VDD
 proc gilds::predict::ring {corner design vdd vtune {swing 0}} {
+    variable copies
     set ibias [dict get [gilds::sim::corner_params $corner] ibias]
     set result [bias $corner $design $vdd $ibias]
     set result [dict merge $result [replica $corner $design $vdd $vtune [dict get $result vgs_bias]]]
     set result [dict merge $result [stack $corner $design $vdd [dict get $result vsg] $result $swing]]
+    dict set result copies_a [expr {$copies * [dict get [gilds::shifter::input $corner $design] current]}]
     dict set result core_a [expr {2 * [dict get $result inject_a] + [dict get $result replica_a] \
-        + [dict get $result mirror_a] + [dict get $result source_a]}]
+        + [dict get $result mirror_a] + [dict get $result source_a] + [dict get $result copies_a]}]
     return $result
 }
 
@@ -184,12 +190,11 @@ proc gilds::predict::stack {corner design vdd vsg bias {swing 0}} {
 # capacitance of one stage output: the next pair's gate with its
 # gate-drain part Miller-doubled, the own pair's gate-drain part doubled,
 # the drain junctions of the pair (at cm) and the load (at its drop), the
-# load's gate-drain part, the dummy and the wiring
+# load's gate-drain part, the shifter's receiver or its copy, and the wiring
 proc gilds::predict::node {corner design pair load cm drop} {
-    set dummy [device $corner $design dummy $cm 0]
     expr {[dict get $pair cgg] + 3 * [dict get $pair cgd] + [junction $corner $design pair drain $cm] \
         + [junction $corner $design load drain $drop] + [dict get $load cgd] \
-        + [dict get $dummy cgg] + [dict get $design targets wiring_ff] * 1e-15}
+        + [dict get [gilds::shifter::input $corner $design] capacitance] + [dict get $design targets wiring_ff] * 1e-15}
 }
 
 # mean and fundamental of the drain current of M5 or M6 over one cycle of

@@ -1,5 +1,5 @@
 namespace eval gilds::shifter {
-    namespace export size duty load
+    namespace export size duty load input
 
     # the corner at which the threshold is set to half the supply
     variable corner tt
@@ -133,6 +133,20 @@ proc gilds::shifter::receiver {corner design freq {load ""}} {
 # the load of one receiver on a ring output at frequency f, in farad
 proc gilds::shifter::load {corner design freq} {
     dict get [receiver $corner $design $freq] capacitance
+}
+
+# the receiver as a ring output sees it at the output frequency, kept for
+# each corner and size, since the ring's predictions ask for it often
+proc gilds::shifter::input {corner design} {
+    variable inputs
+    set key [list $corner [dict get $design targets fout_ghz] [dict get $design shifter wiring_ff]]
+    foreach entry {couple feedback inv1n inv1p inv2n inv2p} {
+        lappend key [dict get $design $entry]
+    }
+    if {![info exists inputs] || ![dict exists $inputs $key]} {
+        dict set inputs $key [receiver $corner $design [frequency $design]]
+    }
+    dict get $inputs $key
 }
 
 # time for stage k's output to move from one rail to a level, with its
@@ -323,8 +337,9 @@ proc gilds::shifter::stage {design k units wfn wfp l} {
 
 # the shifter's sizes from the choices of a design file, added to sized:
 # the PMOS finger that puts the threshold nearest half the supply, the
-# fewest units of the receiver that give its gain at every corner, a
-# second stage equal to it, and two stages tapered to the corner's load
+# second stage at its chosen units, the fewest units of the receiver, no
+# fewer than the second stage's, that give its gain into the second stage
+# at every corner, and two stages tapered from the second to the load
 proc gilds::shifter::size {choices sized} {
     variable corner
     variable most_units
@@ -349,14 +364,15 @@ proc gilds::shifter::size {choices sized} {
 
     # receiver units: its gain at the output frequency into the second
     # stage, at the worst corner
+    set second [dict get $table second]
+    set sized [stage $sized 2 $second $wfn $wfp $l]
     set freq [frequency $sized]
     set chosen ""
-    for {set units 1} {$units <= $most_units} {incr units} {
-        set trial [stage [stage $sized 1 $units $wfn $wfp $l] 2 $units $wfn $wfp $l]
-        set trial [couple $choices $trial $mim]
+    for {set units $second} {$units <= $most_units} {incr units} {
+        set trial [couple $choices [stage $sized 1 $units $wfn $wfp $l] $mim]
         set least 1e9
         foreach name [dict keys [gilds::tables::corners]] {
-            set least [expr {min($least, [dict get [receiver $name $trial $freq [loading $name $trial 1]] gain])}]
+            set least [expr {min($least, [dict get [receiver $name $trial $freq] gain])}]
         }
         if {$least >= [dict get $table gain]} {
             set chosen $units
@@ -366,7 +382,7 @@ proc gilds::shifter::size {choices sized} {
     if {$chosen eq ""} {
         error "shifter: no receiver of up to $most_units units gives a gain of [dict get $table gain] at every corner, $most_units give [format %.2f $least]"
     }
-    set sized [couple $choices $trial $mim]
+    set sized $trial
 
     # the last two stages by equal steps from the second stage's gate to
     # the load, in whole units
@@ -374,7 +390,7 @@ proc gilds::shifter::size {choices sized} {
     set gate [dict get [small $corner $sized 2 $vm $vm] cgg]
     set target [expr {[dict get [gilds::sim::corner_params $corner] cload] + [dict get $table wiring_ff] * 1e-15}]
     set step [expr {pow($target / $gate, 1.0 / 3)}]
-    set units $chosen
+    set units $second
     foreach k {3 4} {
         set units [expr {max($units, int(round($units * $step)))}]
         set sized [stage $sized $k $units $wfn $wfp $l]
