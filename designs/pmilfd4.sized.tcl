@@ -2,34 +2,35 @@
 # tables of build/tables; do not edit
 
 set design {
-    targets  {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 10 margin_high_pct 45}
+    targets  {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 22 margin_high_pct 45}
     replica  {w 1 l 0.15 nf 1}
+    dummy    {w 1 l 0.15 nf 1}
     bias     {w 4 l 0.5 nf 2}
     tune     {w 4 l 0.5 nf 2}
     mirror   {w 4 l 0.5 nf 2}
     pdiode   {w 2 l 0.5 nf 1}
     psource  {w 2 l 0.5 nf 1}
     gbias    {w 1 l 1.5 nf 1}
-    fixed    {w 4 l 1.05 nf 2}
-    pair     {w 16 l 0.15 nf 8}
-    load     {w 4 l 0.15 nf 2}
-    tail     {w 6 l 0.15 nf 3}
-    inject   {w 20 l 0.5 nf 10}
-    degen    {l 16.9}
+    fixed    {w 4 l 0.55 nf 2}
+    pair     {w 12 l 0.15 nf 6}
+    load     {w 2 l 0.15 nf 1}
+    tail     {w 4 l 0.15 nf 2}
+    inject   {w 14 l 0.5 nf 7}
+    degen    {l 5}
+    ctail    {w 6 l 6}
+    crf2     {w 4.9 l 4.9}
+    crf4     {w 7.4 l 7.4}
+    cload    {w 7.2 l 7.2}
+    rgate    {l 10.1}
     shifter  {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5}
+    couple   {w 3.5 l 3.5}
     feedback {l 5}
+    inv1n    {w 1.26 l 0.15 nf 3}
+    inv1p    {w 3.3 l 0.15 nf 3}
     inv2n    {w 0.84 l 0.15 nf 2}
     inv2p    {w 2.2 l 0.15 nf 2}
-    inv1n    {w 0.84 l 0.15 nf 2}
-    inv1p    {w 2.2 l 0.15 nf 2}
-    couple   {w 2.2 l 2.2}
     inv3n    {w 1.68 l 0.15 nf 4}
     inv3p    {w 4.4 l 0.15 nf 4}
     inv4n    {w 3.36 l 0.15 nf 8}
     inv4p    {w 8.8 l 0.15 nf 8}
-    ctail    {w 7.3 l 7.3}
-    crf2     {w 6 l 6}
-    crf4     {w 8.9 l 8.9}
-    cload    {w 10.1 l 10.1}
-    rgate    {l 6.8}
 }

@@ -12,7 +12,7 @@
 # sizing asks for (2.1 um at 17.6); the narrower finger brings the slow end
 # of VTUNE lower at the same headroom of the loads than a wider one with a
 # longer fixed share
-# margin_low_pct 10 (18 before): with 18 the sizing took a 0.5 um fixed
+# margin_low_pct 22 (18 before): with 18 the sizing took a 0.5 um fixed
 # share, and the extracted core's slow end came to 0.898 GHz at ss_cold,
 # 10.2 % under 1.0 GHz; 22 takes the 0.55 um share
 # fixed lengths: 0.55 added between the 0.5 that the slow-end margin rules
@@ -20,17 +20,18 @@
 # at ff_hot
 
 set design {
-    targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 10 margin_high_pct 45}
+    targets {fout_ghz 1.0 swing_v 0.34 wiring_ff 12 margin_low_pct 22 margin_high_pct 45}
 
     pair    {l 0.15 wf 2.0 gm_id 17.6}
     load    {l 0.15 wf 2.0 headroom 1.33}
     replica {l 0.15 wf 1.0 nf 1}
+    dummy   {l 0.15 wf 1.0 nf 1}
 
     tail    {l 0.15 wf 2.0 gm_id 10}
     inject  {l 0.5 wf 2.0}
     bias    {l 0.5 wf 2.0 nf 2}
 
-    fixed   {wf 2.0 nf 2 lengths {0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2} headroom 0.99}
+    fixed   {wf 2.0 nf 2 lengths {0.5 0.55 0.6 0.65 0.7 0.75 0.8} headroom 1.05}
     tune    {l 0.5 wf 2.0 nf 2}
     degen   {}
 
@@ -45,10 +46,10 @@ set design {
     crf4    {ratio 2.5}
     cload   {ratio 5}
 
-    shifter {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5 gain 1.6 second 2}
+    shifter {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5 gain 2.3 second 2}
     invn    {l 0.15 wf 0.42}
     invp    {l 0.15 widths {0.9 1.0 1.1 1.2 1.3}}
-    couple  {ratio 3}
+    couple  {ratio 5}
     feedback {l 5}
 
     amplifier {current_ua 100 pair_gm_id 12 load_gm_id 8}

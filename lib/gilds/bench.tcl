@@ -42,11 +42,15 @@ namespace eval gilds::bench {
 }
 
 proc gilds::bench::dut {design {inputs "0 0 0 0"}} {
+    set dummy [dict get $design dummy]
+    set w [expr {double([dict get $dummy w]) / [dict get $dummy nf]}]
+    set l [dict get $dummy l]
     set lines [list "xdut VDD 0 VTUNE IBIAS $inputs O4P O4N pmilfd4_core"]
-    lappend lines "* stage 4 drives the shifter's receivers, on a supply of their own as in the top cell"
-    lappend lines {vload VDDO 0 {vdd}}
-    lappend lines [gilds::netlist::receiver $design O4P 4p dg4p dm4p dq4p VDDO 0]
-    lappend lines [gilds::netlist::receiver $design O4N 4n dg4n dm4n dq4n VDDO 0]
+    lappend lines "* stage 4 carries the load of the other stages"
+    for {set k 1} {$k <= [dict get $dummy nf]} {incr k} {
+        lappend lines "xload4p_$k 0 O4P 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
+        lappend lines "xload4n_$k 0 O4N 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
+    }
     return [join $lines \n]
 }
 

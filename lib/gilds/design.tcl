@@ -6,6 +6,7 @@ namespace eval gilds::design {
         targets {fout_ghz swing_v wiring_ff margin_low_pct margin_high_pct}
         pair    {w l nf}
         load    {w l nf}
+        dummy   {w l nf}
         tail    {w l nf}
         inject  {w l nf}
         bias    {w l nf}
@@ -42,6 +43,7 @@ namespace eval gilds::design {
         pair    {l wf gm_id}
         load    {l wf headroom}
         replica {l wf nf}
+        dummy   {l wf nf}
         tail    {l wf gm_id}
         inject  {l wf}
         bias    {l wf nf}
@@ -69,7 +71,7 @@ namespace eval gilds::design {
 
     # the kind of part of each entry
     variable kinds {
-        pair nfet load pfet tail nfet inject nfet bias nfet
+        pair nfet load pfet dummy nfet tail nfet inject nfet bias nfet
         fixed nfet tune nfet degen rhigh replica pfet mirror nfet
         pdiode pfet psource pfet gbias nfet rgate rxhigh
         ctail mim crf2 mim crf4 mim cload mim

@@ -84,8 +84,7 @@ proc gilds::netlist::res {name model a b size {body VSS}} {
 
 # the input of the shifter on one output: the coupling capacitor, its top
 # plate on the gate, and the first inverter biased through its feedback
-# resistor, drawn folded as two equal pieces in series; the core carries
-# copies of it on stages 1 to 3
+# resistor, drawn folded as two equal pieces in series
 proc gilds::netlist::receiver {design input suffix gate middle output supply ground} {
     variable nfet
     variable pfet
@@ -145,8 +144,8 @@ proc gilds::netlist::core {design {order feed}} {
         lappend lines [mos load${k}p $pfet $outp vlg VDD VDD [dict get $design load]]
         lappend lines [mos load${k}n $pfet $outn vlg VDD VDD [dict get $design load]]
         if {$k < 4} {
-            lappend lines [receiver $design $outp ${k}p dg${k}p dm${k}p dq${k}p VDD VSS]
-            lappend lines [receiver $design $outn ${k}n dg${k}n dm${k}n dq${k}n VDD VSS]
+            lappend lines [mos dummy${k}p $nfet VSS $outp VSS VSS [dict get $design dummy]]
+            lappend lines [mos dummy${k}n $nfet VSS $outn VSS VSS [dict get $design dummy]]
         }
         set previous [list $outp $outn]
     }

@@ -15,10 +15,6 @@ namespace eval gilds::predict {
 
     # phase points of a quarter or half cycle in the Fourier sums
     variable phases 8
-
-    # copies of the shifter's receiver on the core's supply, one on each
-    # output of stages 1 to 3
-    variable copies 6
 }
 
 # zero of a function that rises with x between low and high, by bisection;
@@ -131,14 +127,12 @@ proc gilds::predict::replica {corner design vdd vtune vgs_bias} {
 
 # the ring at rest and its free-running frequency at one VTUNE and VDD
 proc gilds::predict::ring {corner design vdd vtune {swing 0}} {
-    variable copies
     set ibias [dict get [gilds::sim::corner_params $corner] ibias]
     set result [bias $corner $design $vdd $ibias]
     set result [dict merge $result [replica $corner $design $vdd $vtune [dict get $result vgs_bias]]]
     set result [dict merge $result [stack $corner $design $vdd [dict get $result vsg] $result $swing]]
-    dict set result copies_a [expr {$copies * [dict get [gilds::shifter::input $corner $design] current]}]
     dict set result core_a [expr {2 * [dict get $result inject_a] + [dict get $result replica_a] \
-        + [dict get $result mirror_a] + [dict get $result source_a] + [dict get $result copies_a]}]
+        + [dict get $result mirror_a] + [dict get $result source_a]}]
     return $result
 }
 
@@ -190,11 +184,12 @@ proc gilds::predict::stack {corner design vdd vsg bias {swing 0}} {
 # capacitance of one stage output: the next pair's gate with its
 # gate-drain part Miller-doubled, the own pair's gate-drain part doubled,
 # the drain junctions of the pair (at cm) and the load (at its drop), the
-# load's gate-drain part, the shifter's receiver or its copy, and the wiring
+# load's gate-drain part, the dummy and the wiring
 proc gilds::predict::node {corner design pair load cm drop} {
+    set dummy [device $corner $design dummy $cm 0]
     expr {[dict get $pair cgg] + 3 * [dict get $pair cgd] + [junction $corner $design pair drain $cm] \
         + [junction $corner $design load drain $drop] + [dict get $load cgd] \
-        + [dict get [gilds::shifter::input $corner $design] capacitance] + [dict get $design targets wiring_ff] * 1e-15}
+        + [dict get $dummy cgg] + [dict get $design targets wiring_ff] * 1e-15}
 }
 
 # mean and fundamental of the drain current of M5 or M6 over one cycle of
@@ -531,13 +526,27 @@ proc gilds::predict::unlocked {corner design} {
 proc gilds::predict::all {design} {
     set result {}
     foreach corner [dict keys [gilds::tables::corners]] {
-        dict set result $corner [corner $corner $design]
+        dict set result $corner [dict merge [corner $corner $design] [shifter $corner $design]]
     }
     return $result
 }
 
+# the shifter's duty cycle at the four corners of its input table; the
+# receiver is AC coupled, so the common mode sets no term of it
+proc gilds::predict::shifter {corner design} {
+    set table [dict get $design shifter]
+    set figures {}
+    foreach end {min max} {
+        set duty [dict get [gilds::shifter::duty $corner $design [dict get $table amp_$end]] duty_pct]
+        foreach side {min max} {
+            dict set figures shifter_${end}_${side}_pct $duty
+        }
+    }
+    return $figures
+}
+
 # the predictions as one Markdown table, figures by corner
-proc gilds::predict::table {predictions} {
+proc gilds::predict::table {predictions design} {
     variable points
     set corners [dict keys $predictions]
     set rows {}
@@ -555,6 +564,13 @@ proc gilds::predict::table {predictions} {
         {vtune_lock "VTUNE of lock, V" %.3f} {pull_v "pull, VTUNE of lock less of 1.0 GHz, V" %.3f} \
         {window_v "VTUNE window of RF4 lock, V" %.3f} {rf2_strength "RF2 injection over stage fundamental" %.4f} \
         {rf2_lock_range_pct "RF2 lock range %" %.1f} {rf2_pull_v "RF2 pull, V" %.3f}
+    foreach end {min max} {
+        foreach side {min max} {
+            set amp [dict get $design shifter amp_$end]
+            set cm [dict get $design shifter cm_$side]
+            lappend rows [list shifter_${end}_${side}_pct "shifter duty %, $amp V at $cm V" %.1f]
+        }
+    }
     set lines [list "| figure | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"]
     foreach row $rows {
         lassign $row name label form

@@ -395,6 +395,13 @@ proc gilds::shifter::size {choices sized} {
         set units [expr {max($units, int(round($units * $step)))}]
         set sized [stage $sized $k $units $wfn $wfp $l]
     }
+
+    # entries in the order of the path
+    foreach entry {shifter couple feedback inv1n inv1p inv2n inv2p inv3n inv3p inv4n inv4p} {
+        set value [dict get $sized $entry]
+        dict unset sized $entry
+        dict set sized $entry $value
+    }
     return $sized
 }
 
@@ -407,4 +414,64 @@ proc gilds::shifter::couple {choices sized mim} {
     set side [expr {min(30.0, max(2.0, round($side * 10) / 10.0))}]
     dict set sized couple [dict create w [gilds::netlist::number $side] l [gilds::netlist::number $side]]
     return $sized
+}
+
+# the differential amplifier that the receiver is weighed against: an NMOS
+# pair on a tail current with a PMOS mirror load for each output, DC
+# coupled to the ring, into the second inverter; sized at tt from the
+# gm/ID choices, the pair at half the tail current and the mirror at its
+# share
+proc gilds::shifter::amplifier_size {choices sized} {
+    variable corner
+    set table [dict get $choices amplifier]
+    set half [expr {[dict get $table current_ua] * 1e-6 / 2}]
+    foreach {entry target vds} [list ampn [dict get $table pair_gm_id] {0.5} ampp [dict get $table load_gm_id] {$x}] {
+        set wf [dict get $choices $entry wf]
+        set l [dict get $choices $entry l]
+        lassign [gilds::size::vgs_at $corner $choices $entry $target $vds 0] -> density
+        dict set sized $entry [fingers $wf $l [gilds::size::fingers [expr {$half / $density}] $wf]]
+    }
+    dict set sized amplifier [dict create current_ua [dict get $table current_ua]]
+    return $sized
+}
+
+# the amplifier at a corner, a common mode and a differential peak
+# amplitude: the rest point of the pair and the mirror, whether the pair
+# stays saturated, the output level and swing against the second
+# inverter's threshold, and the duty cycle that the crossing gives
+proc gilds::shifter::amplifier {corner design cm amp} {
+    set vdd [supply $corner]
+    set tail [expr {[dict get $design amplifier current_ua] * 1e-6}]
+    set half [expr {$tail / 2}]
+
+    # mirror diode and output side at rest, and the pair's source
+    lassign [gilds::predict::solve {
+        expr {[gilds::predict::current $corner $design ampp $x $x] - $half}
+    } 0.0 $vdd 1e-5] vsg
+    set level [expr {$vdd - $vsg}]
+    lassign [gilds::predict::solve {
+        set vs [expr {$cm - $x}]
+        expr {2 * [gilds::predict::current $corner $design ampn $x [expr {$level - $vs}] $vs] - $tail}
+    } [expr {max(0.0, $cm - 1.25)}] $cm 1e-5] vgs
+    set source [expr {$cm - $vgs}]
+    set pair [gilds::predict::device $corner $design ampn $vgs [expr {$level - $source}] $source]
+    set load [gilds::predict::device $corner $design ampp $vsg $vsg]
+    set saturated [expr {$level - $source > [dict get $pair vdsat]}]
+
+    # output swing into the second inverter's gate at the output frequency
+    set freq [frequency $design]
+    set vm [threshold $corner $design inv2n inv2p]
+    set node [expr {[dict get [small $corner $design 2 $vm $vm] cgg] + [dict get $design shifter wiring_ff] * 1e-15 \
+        + [gilds::predict::junction $corner $design ampn drain $level] + [gilds::predict::junction $corner $design ampp drain $vsg]}]
+    set conductance [expr {[dict get $pair gds] + [dict get $load gds]}]
+    set gain [expr {[dict get $pair gm] / hypot($conductance, 2 * acos(-1) * $freq * $node)}]
+    set swing [expr {min($amp * $gain, $vdd / 2.0)}]
+    set ratio [expr {($level - $vm) / $swing}]
+    if {abs($ratio) >= 1} {
+        set duty [expr {$ratio > 0 ? 0.0 : 100.0}]
+    } else {
+        set duty [expr {50 - 100 * asin($ratio) / acos(-1)}]
+    }
+    dict create source_v $source level_v $level vm_v $vm saturated $saturated \
+        vds_v [expr {$level - $source}] vdsat_v [dict get $pair vdsat] swing_v $swing duty_pct $duty
 }

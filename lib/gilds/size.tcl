@@ -57,7 +57,7 @@ proc gilds::size::core {choices} {
 
     # devices whose finger count is a choice
     set sized [dict create targets $targets]
-    foreach name {replica bias tune mirror pdiode psource gbias} {
+    foreach name {replica dummy bias tune mirror pdiode psource gbias} {
         set size [dict get $choices $name]
         dict set sized $name [entry [dict get $size wf] [dict get $size l] [dict get $size nf]]
     }
@@ -68,9 +68,6 @@ proc gilds::size::core {choices} {
         dict set sized $name [entry [dict get $size wf] [dict get $size l] 1]
     }
     dict set sized degen {l 10}
-
-    # the shifter first, since copies of its receiver load the ring
-    set sized [gilds::shifter::size $choices $sized]
     set bias [gilds::predict::bias $corner $sized $vdd $ibias]
 
     # stage current, pair, tail ring, M5 and M6 and the loads, iterated on
@@ -218,7 +215,9 @@ proc gilds::size::core {choices} {
         }
     }
     dict set sized degen [dict create l [gilds::netlist::number [expr {floor($low / [dict get $grid res]) * [dict get $grid res]}]]]
-    return $sized
+
+    # the output shifter, on the same tables
+    return [gilds::shifter::size $choices $sized]
 }
 
 # lowest fast-end frequency over the corners, in GHz
