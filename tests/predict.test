@@ -232,4 +232,68 @@ test predict-m56-quarter "at a quarter width the ring stops at every corner and 
     set result
 } -result {{tt 1 0 0 1} {ss_cold 1 0 0 1} {ss_hot 1 0 0 1} {ff_cold 1 0 0 1} {ff_hot 1 0 0 1}}
 
+# the shifter with its third NMOS at one finger of four, as the shifter_nmos
+# fault plants it on the path to OUT
+set starved $design
+dict set starved inv3n [gilds::shifter::fingers 0.42 [dict get $design inv3n l] 1]
+
+# the planted imbalance against ngspice on the schematic, each internal node
+# carrying the wiring that the prediction counts: the distance from 50 %
+# must have the same sign and lie within a factor of 2
+test predict-shifter-imbalance "the shifter's predicted duty with a starved third NMOS meets ngspice at tt within a factor of 2 of its distance from 50 %" -body {
+    set amp [dict get $design shifter amp_max]
+    set wiring [dict get $design shifter wiring_ff]
+    set lines [list "* cml2cmos with a starved third NMOS" "vddo VDDO 0 {vdd}"]
+    lappend lines "vinp INP 0 sin(1.3 [expr {$amp / 2}] 1e9)" "vinn INN 0 sin(1.3 [expr {-$amp / 2}] 1e9)"
+    lappend lines "xdut VDDO 0 INP INN OUT OUTB cml2cmos" "cout OUT 0 {cload}" "coutb OUTB 0 {cload}"
+    foreach node {gp a1p a2p a3p} {
+        lappend lines "cw$node xdut.$node 0 ${wiring}f"
+    }
+    lappend lines ".control" "tran 5p 32n" "let high = 0" \
+        "meas tran first when v(OUT)=0.9 rise=1 td=10n" "meas tran last when v(OUT)=0.9 rise=21 td=10n" \
+        "foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20" \
+        "meas tran rising when v(OUT)=0.9 rise=\$k td=10n" "meas tran falling when v(OUT)=0.9 fall=\$k td=\$&first" \
+        "let high = high + falling - rising" "end" "let duty = high / (last - first) * 100" {echo "duty = $&duty"} ".endc" ".end"
+    lassign [run_bench [join $lines \n] [gilds::netlist::shifter $starved]] figures
+    set measured [lindex [dict get $figures duty] 0]
+    set predicted [dict get [gilds::shifter::duty tt $starved $amp] duty_pct]
+    set ratio [expr {($predicted - 50) / ($measured - 50)}]
+    expr {$ratio >= 0.5 && $ratio <= 2 ? "within" : "predicted $predicted %, measured $measured %"}
+} -result within
+
+# the fault before it is planted: outside 45 % to 55 % at every corner, at
+# the amplitude where it lies nearer to 50 %
+test predict-shifter-fault "the starved third NMOS is predicted outside 45 % to 55 % at every corner" -body {
+    set result {}
+    foreach corner [dict keys [gilds::tables::corners]] {
+        set nearest ""
+        foreach end {min max} {
+            set duty [dict get [gilds::shifter::duty $corner $starved [dict get $design shifter amp_$end]] duty_pct]
+            if {$nearest eq "" || abs($duty - 50) < abs($nearest - 50)} {
+                set nearest $duty
+            }
+        }
+        lappend result [list $corner [expr {$nearest < 45 || $nearest > 55}]]
+    }
+    set result
+} -result {{tt 1} {ss_cold 1} {ss_hot 1} {ff_cold 1} {ff_hot 1}}
+
+# the amplifier's rest point against an operating point in ngspice
+test predict-amplifier-rest "the amplifier's predicted output level and pair source at tt meet ngspice within 5 mV" -body {
+    set choices [gilds::design::choices [file join $root designs pmilfd4.tcl]]
+    set amplifier [gilds::shifter::amplifier_size $choices $design]
+    set rest [gilds::shifter::amplifier tt $amplifier 1.3 [dict get $design shifter amp_min]]
+    set lines [list "* the amplifier weighed against the receiver" "vdd VDD 0 {vdd}" "vcm cm 0 1.3" "vss VSS 0 0"]
+    lappend lines [gilds::netlist::mos ampn1 sky130_fd_pr__nfet_01v8 dio cm s VSS [dict get $amplifier ampn]]
+    lappend lines [gilds::netlist::mos ampn2 sky130_fd_pr__nfet_01v8 out cm s VSS [dict get $amplifier ampn]]
+    lappend lines [gilds::netlist::mos ampp1 sky130_fd_pr__pfet_01v8 dio dio VDD VDD [dict get $amplifier ampp]]
+    lappend lines [gilds::netlist::mos ampp2 sky130_fd_pr__pfet_01v8 out dio VDD VDD [dict get $amplifier ampp]]
+    lappend lines "itail s VSS [expr {[dict get $amplifier amplifier current_ua] * 1e-6}]"
+    lappend lines ".control" "op" {echo "level = $&v(out)"} {echo "source = $&v(s)"} ".endc" ".end"
+    lassign [run_bench [join $lines \n] ""] figures
+    set level [lindex [dict get $figures level] 0]
+    set source [lindex [dict get $figures source] 0]
+    list [expr {abs([dict get $rest level_v] - $level) < 5e-3}] [expr {abs([dict get $rest source_v] - $source) < 5e-3}]
+} -result {1 1}
+
 cleanupTests

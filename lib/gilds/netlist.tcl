@@ -111,8 +111,8 @@ proc gilds::netlist::shifter {design} {
         for {set k 2} {$k <= 4} {incr k} {
             set from a[expr {$k - 1}]$side
             set to [expr {$k == 4 ? $output : "a$k$side"}]
-            lappend lines [mos inv${k}n$side $nfet $to $from VSS VSS [dict get $design inv${k}n]]
-            lappend lines [mos inv${k}p$side $pfet $to $from VDDO VDDO [dict get $design inv${k}p]]
+            lappend lines [mos inv${k}n$side $nfet $to $from VSS VSS [gilds::shifter::part $design $k n $side]]
+            lappend lines [mos inv${k}p$side $pfet $to $from VDDO VDDO [gilds::shifter::part $design $k p $side]]
         }
     }
     lappend lines ".ends cml2cmos"

@@ -475,3 +475,39 @@ proc gilds::shifter::amplifier {corner design cm amp} {
     dict create source_v $source level_v $level vm_v $vm saturated $saturated \
         vds_v [expr {$level - $source}] vdsat_v [dict get $pair vdsat] swing_v $swing duty_pct $duty
 }
+
+# the receiver and the amplifier weighed by their predicted duty cycle,
+# each at its worst over the corners and the input table
+proc gilds::shifter::weigh {choices sized} {
+    set table [dict get $sized shifter]
+    set amplifier [amplifier_size $choices $sized]
+    set result {}
+    foreach name [dict keys [gilds::tables::corners]] {
+        foreach end {min max} {
+            set amp [dict get $table amp_$end]
+            set duty [dict get [duty $name $sized $amp] duty_pct]
+            set result [further $result receiver [dict create duty_pct $duty corner $name amp $amp cm any]]
+            foreach side {min max} {
+                set cm [dict get $table cm_$side]
+                set duty [dict get [amplifier $name $amplifier $cm $amp] duty_pct]
+                set result [further $result amplifier [dict create duty_pct $duty corner $name amp $amp cm $cm]]
+            }
+        }
+    }
+    return $result
+}
+
+# the case of the two further from 50 %, the first one on a tie
+proc gilds::shifter::further {result key case} {
+    if {![dict exists $result $key]
+            || abs([dict get $case duty_pct] - 50) > abs([dict get $result $key duty_pct] - 50)} {
+        dict set result $key $case
+    }
+    return $result
+}
+
+# the part of stage k, type n or p, on the path to OUT (side p) or to
+# OUTB (side n); the netlist and the layout both take their sizes here
+proc gilds::shifter::part {design k type side} {
+    dict get $design inv$k$type
+}

@@ -29,4 +29,14 @@ set design {
     crf2    {ratio 10}
     crf4    {ratio 2.5}
     cload   {ratio 5}
+
+    shifter {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5 gain 2.3 second 2}
+    invn    {l 0.15 wf 0.42}
+    invp    {l 0.15 widths {0.9 1.0 1.1 1.2 1.3}}
+    couple  {ratio 5}
+    feedback {l 5}
+
+    amplifier {current_ua 100 pair_gm_id 12 load_gm_id 8}
+    ampn    {l 0.15 wf 1.0}
+    ampp    {l 0.15 wf 1.0}
 }
