@@ -1156,3 +1156,36 @@ echo "vddo_ma = $most"
 .end}
     return [join $lines \n]\n
 }
+
+# min and max of a row of a sign-off configuration's text
+proc gilds::bench::row_limits {text row} {
+    foreach block [split [string map [list {[[spec]]} \x01] $text] \x01] {
+        if {[regexp -line "^name = \"$row\"\$" $block]
+                && [regexp -line {^min = (\S+)$} $block -> low] && [regexp -line {^max = (\S+)$} $block -> high]
+                && [string is double -strict $low] && [string is double -strict $high]} {
+            return [list $low $high]
+        }
+    }
+    error "no row $row with a numeric min and max"
+}
+
+# the duty figures of one shifter run against the limits of their rows,
+# as a list of the figures that fail, with the reason; a figure that is
+# missing, repeated or no number fails
+proc gilds::bench::duty_misses {figures limits} {
+    set misses {}
+    dict for {name range} $limits {
+        lassign $range low high
+        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
+            lappend misses "$name: not printed once"
+            continue
+        }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value]} {
+            lappend misses "$name: \"$value\" is no number"
+        } elseif {$value < $low || $value > $high} {
+            lappend misses "$name: $value % outside $low % to $high %"
+        }
+    }
+    return $misses
+}
