@@ -421,3 +421,14 @@ proc draw::tap_ring {diff x1 y1 x2 y2 {width 0.41}} {
         }
     }
 }
+
+# a resistor laid along x and mirrored with the frame, for generated cells whose
+# contact arrays are not symmetric
+proc draw::place_across_mirrored {info x y} {
+    variable side
+    set px [grid [expr {$side * $x}]]
+    set py [grid $y]
+    set orient [expr {$side < 0 ? "90h" : "90"}]
+    box values 0 0 0 0
+    return [getcell [dict get $info name] child 0 0 parent ${px}um ${py}um $orient]
+}

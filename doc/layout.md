@@ -84,3 +84,55 @@ The re-sizing of 2026-12-25 (`doc/sizing.md`, section on the choices) drew the c
 The supply wiring stays within 1.4 mV of VDD and 1.1 mV of VSS. The stage outputs and the tail nodes now sit about 19 mV to 23 mV low, against 10 mV to 15 mV before. A likely cause, not traced by a probe, is the diffusion resistance of the narrower load: it adds in series with the load's triode channel, which drops about 0.2 V at rest, and it grows as the width falls from 2.5 um to 2 um. The row stays open in `signoff/pending`. The first run of the check on this netlist failed on its own output: ngspice needed gmin stepping at tt, and its note came out inside a printed line. `gilds::sim::run` now keeps ngspice's notes apart from its printed output, and the test `sim-notes` holds 300 printed values whole with notes between them (it reads 299 of them on the code before the change).
 
 The tail-gate nodes still carry 15.9 fF (g4) to 25.2 fF (g3) of wiring capacitance, and the stage outputs 9.2 fF (o1p) to 12.8 fF (O4N), summed from the extracted netlist. The tuning bench at tt on the schematic of the re-sized core (`signoff sim signoff/pmilfd4.toml tuning --corner tt --schematic`, 2026-12-25) gave 0.736 GHz at the slow end and 2.240 GHz at the fast end, against 0.840 GHz and 1.428 GHz extracted in the re-sizing run: 14 % faster at the slow end (25 % on the earlier sizes) and 36 % slower at the fast end (31 %).
+
+# Layout of the output shifter
+
+`layout/cml2cmos.tcl` draws `cml2cmos` in Magic from the entries `couple`, `feedback` and `inv1n` to `inv4p` of `designs/pmilfd4.sized.tcl`, on the helpers of `layout/draw.tcl`. The path from INP to OUT is drawn in the right half and the path from INN to OUTB is its mirror image about the vertical axis. The finger counts, the resistor length and the capacitor size are read from the design file. Trial runs with other sizes came out clean in Magic's DRC (the fourth inverter with 5 and 8 fingers, the coupling capacitor at 3.5 um and 5 um square), and two of them also in DRC and LVS under `signoff`.
+
+Each path is a row of four inverters, the first next to the axis and the fourth at the outer edge. The NMOS of an inverter sits in the n-type row and its PMOS straight above it in the p-type row, drains facing each other. A vertical metal 2 line between two neighbouring inverters joins the drains of one to the gates of the next: line 0 carries g to the first inverter, lines 1 to 3 carry a1 to a3, and line 4 carries OUT to the top edge. The two pieces of the feedback resistor lie along x under the n-type row. The g piece starts under line 0, and the a1 piece is moved outwards until its a1 end sits under line 1, so the g and a1 ends face each other over less than half a micron. Their m ends are joined on metal 1 where they overlap. The left path's pieces are placed with `draw::place_across_mirrored`, because the contact array of the generated resistor is not mirror symmetric.
+
+The coupling capacitor lies over the lower rings and the feedback pieces, with its bottom plate contact on the outer side. Its bottom plate is INP, and a metal 3 tab takes it to the bottom edge. Metal 3 that does not belong to the capacitor must keep 1.34 um from the MIM layer (capm.11). This sets the gap between the capacitor and the ground trunk, so the top plate is taken on metal 4 up to the height of the n-type row, where a via stack drops it to line 0 beside the gates of the first inverter.
+
+The NMOS and the feedback pieces sit in a deep n-well of their own. A p-tap ring encloses them inside the deep n-well, an n-tap ring lies on its edge, and a p-tap ring runs round the edge of the cell. The p-type row lies outside the deep n-well in an n-well that joins the n-well of the ring.
+
+## Supply and ground
+
+| path | layers | carries |
+|---|---|---|
+| ground bus under the n-type row, joined to the source bar of every NMOS | metal 1, 0.5 um high below the source bars | the NMOS current |
+| trunk down the axis from the ground bus to the VSS pin, with a via stack to the bus | metal 3, 1 um wide | the NMOS current |
+| supply bar across the top, joined to the source bar of every PMOS | metal 1, 0.72 um high | the PMOS current |
+| column on the axis from the supply bar to the VDDO pin, with a via stack to the bar | metal 3, 1 um wide | the PMOS current |
+
+Each tap ring is tied once, on the axis. The p-tap ring of the deep n-well and the substrate ring are each tied to the trunk by one via stack where the trunk crosses their bottom side. The n-tap ring is tied to the supply bar by a metal 1 strap 0.4 um wide, and the PMOS bodies reach it through the joined n-well. With these three ties removed, extraction leaves the NMOS bodies and the n-wells on nets of their own, so the rings touch their supplies nowhere else.
+
+## Pins
+
+The cell is 29.86 um by 11.985 um inside the outer edge of the substrate ring, and 30.11 um by 12.235 um (368.4 um²) with the ring's implant. Positions are measured from the axis, and the bottom edge lies at y = 0.
+
+| pin | layer | edge | centre x (um) | width (um) |
+|---|---|---|---|---|
+| VDDO | metal 3 | top | 0 | 1.0 |
+| VSS | metal 3 | bottom | 0 | 1.0 |
+| INP | metal 3 | bottom | +1.3 | 0.6 |
+| INN | metal 3 | bottom | -1.3 | 0.6 |
+| OUT | metal 2 | top | +11.38 | 0.2 |
+| OUTB | metal 2 | top | -11.38 | 0.2 |
+
+INP and INN lie under the core's O4P and O4N, which leave the core's top edge on metal 2 at x = +1.3 um and -1.3 um, so the top cell needs a via at each input. OUT and OUTB follow line 4 and move with the width of the fourth inverter. The internal nets carry labels with their schematic names (gp, mp, a1p to a3p, and gn, mn, a1n to a3n).
+
+## Extracted capacitance
+
+The cell is clean in Magic's and KLayout's DRC, and LVS matches its 66 devices and six ports. The table gives the capacitance at each net of the netlist that `signoff` extracts (`parasitics = "rc"`), summed over all the nodes of the net, in fF. The two paths agree within 0.001 fF. The figures include the fringe inside the generated devices (contacts, strips, gate straps and poly contacts), which extraction counts as wiring.
+
+| net | total | to VDDO | to VSS | largest couplings |
+|---|---|---|---|---|
+| g | 6.48 | 1.15 | 2.30 | INP 1.88, a1 0.56, g of the other path 0.55 |
+| a1 | 4.81 | 1.70 | 2.00 | g 0.56, a2 0.40, INP 0.14 |
+| a2 | 4.04 | 1.71 | 1.44 | a3 0.45, a1 0.40 |
+| a3 | 6.23 | 2.59 | 2.35 | OUT 0.73, a2 0.45 |
+| OUT | 4.42 | 2.14 | 1.53 | a3 0.73 |
+| INP | 4.24 | 0.47 | 1.64 | g 1.88, a1 0.14 |
+| m | 1.26 | 0 | 1.11 | a3 0.08 |
+
+The 1.88 fF between INP and g lies in parallel with the coupling capacitor and adds to it. Of the rest of g, 0.55 fF couples to the g of the other path. The two lines 0 run 1.2 um apart on either side of the axis, and a trial with them 2.0 um apart lowered this to 0.38 fF at 0.8 um more width. The layout keeps the narrower cell.
