@@ -20,7 +20,7 @@ set wire 0.2
 proc transistor {model size} {
     set nf [dict get $size nf]
     set finger [format %.3f [expr {double([dict get $size w]) / $nf}]]
-    return [draw::device sky130_fd_pr__${model}_01v8 w $finger l [dict get $size l] nf $nf \
+    return [draw::device $model w $finger l [dict get $size l] nf $nf \
         guard 0 viagate 0]
 }
 
@@ -53,8 +53,8 @@ proc devices {} {
     global dev plan design
     foreach k {1 2 3 4} {
         foreach side {p n} {
-            set dev(n$k,$side) [transistor nfet [gilds::shifter::part $design $k n $side]]
-            set dev(p$k,$side) [transistor pfet [gilds::shifter::part $design $k p $side]]
+            set dev(n$k,$side) [transistor [gilds::design::model inv${k}n] [gilds::shifter::part $design $k n $side]]
+            set dev(p$k,$side) [transistor [gilds::design::model inv${k}p] [gilds::shifter::part $design $k p $side]]
             set plan(n$k,$side) [draw::mos_plan $dev(n$k,$side) w]
             set plan(p$k,$side) [draw::mos_plan $dev(p$k,$side) w 0.32 1]
         }

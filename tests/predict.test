@@ -64,7 +64,8 @@ test predict-junction "the junctions of stage output o1p in the node capacitance
             set $key $value
         }
         set unit [gilds::tables::junction $kind tt [expr {$kind eq "nfet" ? $cm : $drop}]]
-        set hand [expr {$hand + [dict get $unit area] * $ad + [dict get $unit perimeter] * $pd + [dict get $unit width] * $w}]
+        set hand [expr {$hand + [dict get $unit area] * $ad + [dict get $unit perimeter] * $pd + [dict get $unit width] * $w \
+            + [dict get $unit rest]}]
         incr count
     }
     if {$count != [dict get $design pair nf] + [dict get $design load nf]} {
@@ -232,18 +233,19 @@ test predict-m56-quarter "at a quarter width the ring stops at every corner and 
     set result
 } -result {{tt 1 0 0 1} {ss_cold 1 0 0 1} {ss_hot 1 0 0 1} {ff_cold 1 0 0 1} {ff_hot 1 0 0 1}}
 
-# the shifter with its third NMOS at one finger of four, as the shifter_nmos
-# fault plants it on the path to OUT
+# the shifter with its last NMOS at one finger, as the shifter_nmos fault
+# plants it on the path to OUT
 set starved $design
-dict set starved inv3n [gilds::shifter::fingers 0.42 [dict get $design inv3n l] 1]
+dict set starved inv4n [gilds::shifter::fingers [expr {double([dict get $design inv4n w]) / [dict get $design inv4n nf]}] \
+    [dict get $design inv4n l] 1]
 
 # the planted imbalance against ngspice on the schematic, each internal node
 # carrying the wiring that the prediction counts: the distance from 50 %
 # must have the same sign and lie within a factor of 2
-test predict-shifter-imbalance "the shifter's predicted duty with a starved third NMOS meets ngspice at tt within a factor of 2 of its distance from 50 %" -body {
+test predict-shifter-imbalance "the shifter's predicted duty with a starved last NMOS meets ngspice at tt within a factor of 2 of its distance from 50 %" -body {
     set amp [dict get $design shifter amp_max]
     set wiring [dict get $design shifter wiring_ff]
-    set lines [list "* cml2cmos with a starved third NMOS" "vddo VDDO 0 {vdd}"]
+    set lines [list "* cml2cmos with a starved last NMOS" "vddo VDDO 0 {vdd}"]
     lappend lines "vinp INP 0 sin(1.3 [expr {$amp / 2}] 1e9)" "vinn INN 0 sin(1.3 [expr {-$amp / 2}] 1e9)"
     lappend lines "xdut VDDO 0 INP INN OUT OUTB cml2cmos" "cout OUT 0 {cload}" "coutb OUTB 0 {cload}"
     foreach node {gp a1p a2p a3p} {
@@ -263,7 +265,7 @@ test predict-shifter-imbalance "the shifter's predicted duty with a starved thir
 
 # the fault before it is planted: outside 45 % to 55 % at every corner, at
 # the amplitude where it lies nearer to 50 %
-test predict-shifter-fault "the starved third NMOS is predicted outside 45 % to 55 % at every corner" -body {
+test predict-shifter-fault "the starved last NMOS is predicted outside 45 % to 55 % at every corner" -body {
     set result {}
     foreach corner [dict keys [gilds::tables::corners]] {
         set nearest ""

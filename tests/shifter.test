@@ -212,26 +212,4 @@ test shifter-committed "the committed shifter bench is the one the template writ
     expr {[read_text [file join $root benches shifter.sp]] eq $deck}
 } -result 1
 
-# the stand-in check of gilds duty, which catches the shifter_nmos fault
-set rows [dict create outp_pct {45 55} outn_pct {45 55}]
-test duty-limits "44.9 % and 55.1 % miss, 45.1 % and 54.9 % pass, on either output" -body {
-    list [llength [gilds::bench::duty_misses {outp_pct 44.9 outn_pct 54.9} $rows]] \
-        [llength [gilds::bench::duty_misses {outp_pct 45.1 outn_pct 55.1} $rows]] \
-        [llength [gilds::bench::duty_misses {outp_pct 55.1 outn_pct 44.9} $rows]] \
-        [llength [gilds::bench::duty_misses {outp_pct 54.9 outn_pct 45.1} $rows]]
-} -result {1 1 2 0}
-
-test duty-broken "a missing, repeated or garbled duty figure misses" -body {
-    list [gilds::bench::duty_misses {outn_pct 50} $rows] \
-        [gilds::bench::duty_misses {outp_pct {50 50} outn_pct 50} $rows] \
-        [gilds::bench::duty_misses {outp_pct 5O outn_pct 50} $rows]
-} -result {{{outp_pct: not printed once}} {{outp_pct: not printed once}} {{outp_pct: "5O" is no number}}}
-
-test duty-rows "the rows' limits are read from the configuration, and a row without them is refused" -body {
-    set text [read_text [file join $root signoff pmilfd4.toml]]
-    list [gilds::bench::row_limits $text shifter_duty_outp] [gilds::bench::row_limits $text shifter_duty_outn] \
-        [catch {gilds::bench::row_limits $text shifter_duty_outq}] \
-        [catch {gilds::bench::row_limits "\[\[spec\]\]\nname = \"shifter_duty_outp\"\nmin = 45\nmax = high" shifter_duty_outp}]
-} -result {{45 55} {45 55} 1 1}
-
 cleanupTests

@@ -42,15 +42,11 @@ namespace eval gilds::bench {
 }
 
 proc gilds::bench::dut {design {inputs "0 0 0 0"}} {
-    set dummy [dict get $design dummy]
-    set w [expr {double([dict get $dummy w]) / [dict get $dummy nf]}]
-    set l [dict get $dummy l]
     set lines [list "xdut VDD 0 VTUNE IBIAS $inputs O4P O4N pmilfd4_core"]
-    lappend lines "* stage 4 carries the load of the other stages"
-    for {set k 1} {$k <= [dict get $dummy nf]} {incr k} {
-        lappend lines "xload4p_$k 0 O4P 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
-        lappend lines "xload4n_$k 0 O4N 0 0 sky130_fd_pr__nfet_01v8 l=$l w=$w"
-    }
+    lappend lines "* stage 4 drives the shifter's receivers, on a supply of their own as in the top cell"
+    lappend lines {vload VDDO 0 {vdd}}
+    lappend lines [gilds::netlist::receiver $design O4P 4p dg4p dm4p dq4p VDDO 0]
+    lappend lines [gilds::netlist::receiver $design O4N 4n dg4n dm4n dq4n VDDO 0]
     return [join $lines \n]
 }
 
@@ -1157,35 +1153,3 @@ echo "vddo_ma = $most"
     return [join $lines \n]\n
 }
 
-# min and max of a row of a sign-off configuration's text
-proc gilds::bench::row_limits {text row} {
-    foreach block [split [string map [list {[[spec]]} \x01] $text] \x01] {
-        if {[regexp -line "^name = \"$row\"\$" $block]
-                && [regexp -line {^min = (\S+)$} $block -> low] && [regexp -line {^max = (\S+)$} $block -> high]
-                && [string is double -strict $low] && [string is double -strict $high]} {
-            return [list $low $high]
-        }
-    }
-    error "no row $row with a numeric min and max"
-}
-
-# the duty figures of one shifter run against the limits of their rows,
-# as a list of the figures that fail, with the reason; a figure that is
-# missing, repeated or no number fails
-proc gilds::bench::duty_misses {figures limits} {
-    set misses {}
-    dict for {name range} $limits {
-        lassign $range low high
-        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 1} {
-            lappend misses "$name: not printed once"
-            continue
-        }
-        set value [dict get $figures $name]
-        if {![string is double -strict $value]} {
-            lappend misses "$name: \"$value\" is no number"
-        } elseif {$value < $low || $value > $high} {
-            lappend misses "$name: $value % outside $low % to $high %"
-        }
-    }
-    return $misses
-}

@@ -62,11 +62,21 @@ namespace eval gilds::design {
         shifter {amp_min amp_max cm_min cm_max wiring_ff gain second}
         invn    {l wf}
         invp    {l widths}
+        lvtn    {l wf}
+        lvtp    {l widths}
         couple  {ratio}
         feedback {l}
         amplifier {current_ua pair_gm_id load_gm_id}
         ampn    {l wf}
         ampp    {l wf}
+    }
+
+    # the kit's transistor of each kind, standard and low threshold
+    variable models {
+        nfet sky130_fd_pr__nfet_01v8
+        pfet sky130_fd_pr__pfet_01v8
+        nlvt sky130_fd_pr__nfet_01v8_lvt
+        plvt sky130_fd_pr__pfet_01v8_lvt
     }
 
     # the kind of part of each entry
@@ -75,8 +85,8 @@ namespace eval gilds::design {
         fixed nfet tune nfet degen rhigh replica pfet mirror nfet
         pdiode pfet psource pfet gbias nfet rgate rxhigh
         ctail mim crf2 mim crf4 mim cload mim
-        couple mim feedback rxhigh invn nfet invp pfet
-        inv1n nfet inv1p pfet inv2n nfet inv2p pfet inv3n nfet inv3p pfet inv4n nfet inv4p pfet
+        couple mim feedback rxhigh invn nfet invp pfet lvtn nlvt lvtp plvt
+        inv1n nlvt inv1p plvt inv2n nlvt inv2p plvt inv3n nfet inv3p pfet inv4n nfet inv4p pfet
         ampn nfet ampp pfet
     }
 
@@ -87,6 +97,13 @@ namespace eval gilds::design {
 proc gilds::design::kinds {} {
     variable kinds
     return $kinds
+}
+
+# the kit's model of a transistor entry
+proc gilds::design::model {entry} {
+    variable kinds
+    variable models
+    dict get $models [dict get $kinds $entry]
 }
 
 # read a sized design file in a safe interpreter and return its checked dict

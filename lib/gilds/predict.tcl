@@ -78,7 +78,7 @@ proc gilds::predict::junction {corner design entry side reverse} {
         set area [dict get $finger [expr {$side eq "drain" ? "ad" : "as"}]]
         set perimeter [dict get $finger [expr {$side eq "drain" ? "pd" : "ps"}]]
         set total [expr {$total + [dict get $unit area] * $area + [dict get $unit perimeter] * $perimeter \
-            + [dict get $unit width] * [dict get $finger w]}]
+            + [dict get $unit width] * [dict get $finger w] + [dict get $unit rest]}]
     }
     return $total
 }

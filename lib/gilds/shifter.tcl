@@ -328,48 +328,55 @@ proc gilds::shifter::fingers {wf l nf} {
     dict create w [gilds::netlist::number [expr {$wf * $nf}]] l $l nf $nf
 }
 
-# stage k of units fingers of each device
-proc gilds::shifter::stage {design k units wfn wfp l} {
-    dict set design inv${k}n [fingers $wfn $l $units]
-    dict set design inv${k}p [fingers $wfp $l $units]
+# stage k of units fingers of each device of a unit
+proc gilds::shifter::stage {design k units unit} {
+    dict with unit {}
+    dict set design inv${k}n [fingers $wfn $ln $units]
+    dict set design inv${k}p [fingers $wfp $lp $units]
     return $design
 }
 
+# one NMOS finger of choice n and the finger of the widths of choice p
+# that puts the threshold of one of each nearest half the supply, as
+# stage k, whose entries give the kind
+proc gilds::shifter::unit {choices sized k n p} {
+    variable corner
+    set half [expr {[supply $corner] / 2.0}]
+    set best ""
+    foreach wf [dict get $choices $p widths] {
+        set unit [dict create wfn [dict get $choices $n wf] ln [dict get $choices $n l] wfp $wf lp [dict get $choices $p l]]
+        set error [expr {abs([threshold $corner [stage $sized $k 1 $unit] inv${k}n inv${k}p] - $half)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $unit $error]
+        }
+    }
+    lindex $best 0
+}
+
 # the shifter's sizes from the choices of a design file, added to sized:
-# the PMOS finger that puts the threshold nearest half the supply, the
-# second stage at its chosen units, the fewest units of the receiver, no
-# fewer than the second stage's, that give its gain into the second stage
-# at every corner, and two stages tapered from the second to the load
+# low-threshold units in the receiver and the second stage, which keeps
+# them well on at ss_cold, and standard units in the last two; the second
+# stage at its chosen units, the fewest units of the receiver, no fewer
+# than the second stage's, that give its gain into the second stage at
+# every corner, and two stages tapered from the second to the load
 proc gilds::shifter::size {choices sized} {
     variable corner
     variable most_units
     set table [dict get $choices shifter]
     dict set sized shifter [dict filter $table key amp_min amp_max cm_min cm_max wiring_ff]
     dict set sized feedback [dict create l [dict get $choices feedback l]]
-    set l [dict get $choices invn l]
-    set wfn [dict get $choices invn wf]
-    set half [expr {[supply $corner] / 2.0}]
     set mim [dict get [gilds::tables::passive $corner] mim_um2]
-
-    # threshold of one unit against each listed PMOS finger
-    set best ""
-    foreach wf [dict get $choices invp widths] {
-        set probe [stage $sized 1 1 $wfn $wf $l]
-        set error [expr {abs([threshold $corner $probe inv1n inv1p] - $half)}]
-        if {$best eq "" || $error < [lindex $best 1]} {
-            set best [list $wf $error]
-        }
-    }
-    set wfp [lindex $best 0]
+    set low [unit $choices $sized 1 lvtn lvtp]
+    set standard [unit $choices $sized 3 invn invp]
 
     # receiver units: its gain at the output frequency into the second
     # stage, at the worst corner
     set second [dict get $table second]
-    set sized [stage $sized 2 $second $wfn $wfp $l]
+    set sized [stage $sized 2 $second $low]
     set freq [frequency $sized]
     set chosen ""
     for {set units $second} {$units <= $most_units} {incr units} {
-        set trial [couple $choices [stage $sized 1 $units $wfn $wfp $l] $mim]
+        set trial [couple $choices [stage $sized 1 $units $low] $mim]
         set least 1e9
         foreach name [dict keys [gilds::tables::corners]] {
             set least [expr {min($least, [dict get [receiver $name $trial $freq] gain])}]
@@ -393,7 +400,7 @@ proc gilds::shifter::size {choices sized} {
     set units $second
     foreach k {3 4} {
         set units [expr {max($units, int(round($units * $step)))}]
-        set sized [stage $sized $k $units $wfn $wfp $l]
+        set sized [stage $sized $k $units $standard]
     }
 
     # entries in the order of the path

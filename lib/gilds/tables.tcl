@@ -1,16 +1,19 @@
 namespace eval gilds::tables {
     namespace export make load at
 
-    variable models {
-        nfet sky130_fd_pr__nfet_01v8
-        pfet sky130_fd_pr__pfet_01v8
-    }
+    variable models $gilds::design::models
+    variable ptype {pfet plvt}
+
+    # the shortest gate of each kind, at which its junctions are probed
+    variable shortest {nfet 0.15 pfet 0.15 nlvt 0.15 plvt 0.35}
 
     # bias grid in volts, magnitudes for the PMOS; the PMOS sources and
     # bodies of the core all sit on VDD, so its table has no VSB axis
     variable grid {
         nfet {vgs {0 1.8 0.025} vds {0 1.8 0.05} vsb {0 1.25 0.25}}
         pfet {vgs {0 1.8 0.025} vds {0 1.8 0.05} vsb {0 0 0.25}}
+        nlvt {vgs {0 1.8 0.025} vds {0 1.8 0.05} vsb {0 0 0.25}}
+        plvt {vgs {0 1.8 0.025} vds {0 1.8 0.05} vsb {0 0 0.25}}
     }
 
     # stored quantities; currents, conductances and capacitances are per um
@@ -49,7 +52,12 @@ namespace eval gilds::tables {
     # the least share of the check device's capacitance that the sum may miss
     variable linear 0.005
     # columns of the junction table
-    variable junction_columns {nfet_area nfet_perimeter nfet_width pfet_area pfet_perimeter pfet_width}
+    variable junction_columns {}
+    foreach kind [dict keys $models] {
+        foreach term {area perimeter width rest} {
+            lappend junction_columns ${kind}_$term
+        }
+    }
 
     # figures of the passive table, in their order
     variable passive_keys {rhigh_sq rhigh_end rxhigh_sq rxhigh_end mim_um2}
@@ -109,9 +117,13 @@ proc gilds::tables::corners {} {
 
 # the transistor geometries that a design uses: kind -> list of {l wf}
 proc gilds::tables::geometries {design} {
-    set found {nfet {} pfet {}}
+    variable models
+    set found {}
+    foreach kind [dict keys $models] {
+        dict set found $kind {}
+    }
     dict for {entry kind} [gilds::design::kinds] {
-        if {$kind ni {nfet pfet} || ![dict exists $design $entry]} {
+        if {![dict exists $models $kind] || ![dict exists $design $entry]} {
             continue
         }
         set size [dict get $design $entry]
@@ -146,7 +158,8 @@ proc gilds::tables::deck {kind corner process temp shapes} {
     lappend lines ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
     lappend lines ".temp $temp" ".param vsbv=0"
     lappend lines "vg g 0 0" "vd d 0 0" "vb b 0 {-vsbv}"
-    if {$kind eq "pfet"} {
+    variable ptype
+    if {$kind in $ptype} {
         lappend lines "eg gp 0 g 0 -1" "ed dp 0 d 0 -1"
         set nodes "dp gp 0 0"
     } else {
@@ -221,11 +234,13 @@ proc gilds::tables::junction_deck {corner process temp} {
     lappend lines ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
     lappend lines ".temp $temp" "vd d 0 0" "ed dp 0 d 0 -1"
     set vectors {}
-    foreach kind {nfet pfet} {
-        set model [dict get $models $kind]
-        set drain [expr {$kind eq "nfet" ? "d" : "dp"}]
+    variable ptype
+    variable shortest
+    dict for {kind model} $models {
+        set drain [expr {$kind in $ptype ? "dp" : "d"}]
         dict for {name probe} $probes {
             dict with probe {}
+            set l [expr {max($l, [dict get $shortest $kind])}]
             lappend lines "x${kind}_$name $drain 0 0 0 $model l=$l w=$w ad=$ad as=$ad pd=$pd ps=$pd"
             lappend vectors "@m.x${kind}_$name.m$model\[capbd\]"
         }
@@ -237,10 +252,13 @@ proc gilds::tables::junction_deck {corner process temp} {
 }
 
 # the sweep of the probe devices into the text of the junction table: the
-# capacitance per um2 of area, per um of perimeter and per um of width
-# (the gate edge, which the perimeter of the kit's model includes) at each
-# reverse bias; a check device off that sum fails
+# capacitance per um2 of area, per um of perimeter, per um of width (the
+# gate edge, which the perimeter of the kit's model includes) and a rest
+# per device at each reverse bias; a check device off that sum fails. The
+# low-threshold NMOS has a rest of about 1 % of a 1 um device; the others
+# have none
 proc gilds::tables::junction_convert {corner entry folder} {
+    variable models
     variable reverse
     variable probes
     variable linear
@@ -256,11 +274,13 @@ proc gilds::tables::junction_convert {corner entry folder} {
     lappend lines "corner $corner" "process [dict get $entry process]" "temp [dict get $entry temp]" "reverse $reverse"
     lappend lines "columns [join $junction_columns]"
     foreach row $rows {
-        if {[llength $row] != 1 + 2 * [llength $names]} {
-            error "$path: expected [expr {1 + 2 * [llength $names]}] numbers, found \"[string range $row 0 60]\""
+        set expected [expr {1 + [dict size $models] * [llength $names]}]
+        if {[llength $row] != $expected} {
+            error "$path: expected $expected numbers, found \"[string range $row 0 60]\""
         }
         set values {}
-        foreach kind {nfet pfet} offset [list 1 [expr {1 + [llength $names]}]] {
+        set offset 1
+        foreach kind [dict keys $models] {
             foreach name $names value [lrange $row $offset [expr {$offset + [llength $names] - 1}]] {
                 set c($name) $value
             }
@@ -274,12 +294,10 @@ proc gilds::tables::junction_convert {corner entry folder} {
             if {abs($sum - $c(check)) > $linear * abs($c(check))} {
                 error "$path: the $kind junction is not linear in area, perimeter and width at [lindex $row 0] V: [format %.4g $sum] F summed against [format %.4g $c(check)] F"
             }
-            if {abs($rest) > $linear * abs($c(base))} {
-                error "$path: the $kind junction of a device of no diffusion would be [format %.3g $rest] F at [lindex $row 0] V"
-            }
-            foreach value [list $area $perimeter $width] {
+            foreach value [list $area $perimeter $width $rest] {
                 lappend values [number $value]
             }
+            incr offset [llength $names]
         }
         lappend lines [join $values]
     }
@@ -335,23 +353,28 @@ proc gilds::tables::junction_load {corner} {
     return $table
 }
 
-# capacitance per um2 of area, per um of perimeter and per um of width of
-# the drain or source junction of a kind at a reverse bias, interpolated
+# capacitance per um2 of area, per um of perimeter, per um of width and
+# per device of the drain or source junction of a kind at a reverse bias,
+# interpolated
 proc gilds::tables::junction {kind corner reverse} {
     set table [junction_load $corner]
     lassign [stencil [dict get $table axis] $reverse "reverse bias"] indices weights
-    set offset [expr {$kind eq "nfet" ? 0 : 3}]
-    set sums {0.0 0.0 0.0}
+    variable models
+    set offset [expr {4 * [lsearch -exact [dict keys $models] $kind]}]
+    if {$offset < 0} {
+        error "no junction table of kind $kind"
+    }
+    set sums {0.0 0.0 0.0 0.0}
     foreach index $indices weight $weights {
-        set row [lrange [lindex [dict get $table rows] $index] $offset [expr {$offset + 2}]]
+        set row [lrange [lindex [dict get $table rows] $index] $offset [expr {$offset + 3}]]
         set next {}
         foreach sum $sums value $row {
             lappend next [expr {$sum + $weight * $value}]
         }
         set sums $next
     }
-    lassign $sums area perimeter width
-    dict create area $area perimeter $perimeter width $width
+    lassign $sums area perimeter width rest
+    dict create area $area perimeter $perimeter width $width rest $rest
 }
 
 # run ngspice on deck.sp in each folder, jobs at a time
@@ -447,7 +470,10 @@ proc gilds::tables::make {design {jobs 1}} {
     file delete -force $work
     set folders {}
     dict for {corner entry} [corners] {
-        foreach kind {nfet pfet} {
+        foreach kind [dict keys $shapes] {
+            if {[llength [dict get $shapes $kind]] == 0} {
+                continue
+            }
             set folder [file join $work $corner $kind]
             gilds::sim::write_text [file join $folder deck.sp] \
                 [deck $kind $corner [dict get $entry process] [dict get $entry temp] [dict get $shapes $kind]]
@@ -464,7 +490,10 @@ proc gilds::tables::make {design {jobs 1}} {
     run_all $folders $jobs
 
     dict for {corner entry} [corners] {
-        foreach kind {nfet pfet} {
+        foreach kind [dict keys $shapes] {
+            if {[llength [dict get $shapes $kind]] == 0} {
+                continue
+            }
             gilds::sim::write_text [path $corner $kind] \
                 [convert $kind $corner $entry [dict get $shapes $kind] [file join $work $corner $kind]]
         }

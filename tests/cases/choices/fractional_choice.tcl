@@ -31,6 +31,8 @@ set design {
     cload   {ratio 5}
 
     shifter {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5 gain 2.3 second 2}
+    lvtn    {l 0.15 wf 0.42}
+    lvtp    {l 0.35 widths {0.9 1.0 1.1 1.2 1.3}}
     invn    {l 0.15 wf 0.42}
     invp    {l 0.15 widths {0.9 1.0 1.1 1.2 1.3}}
     couple  {ratio 5}

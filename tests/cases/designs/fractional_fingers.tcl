@@ -32,10 +32,10 @@ set design {
     shifter  {amp_min 0.15 amp_max 0.85 cm_min 1.3 cm_max 1.7 wiring_ff 5}
     couple   {w 3.5 l 3.5}
     feedback {l 5}
-    inv1n    {w 1.26 l 0.15 nf 3}
-    inv1p    {w 3.3 l 0.15 nf 3}
+    inv1n    {w 0.84 l 0.15 nf 2}
+    inv1p    {w 2.2 l 0.35 nf 2}
     inv2n    {w 0.84 l 0.15 nf 2}
-    inv2p    {w 2.2 l 0.15 nf 2}
+    inv2p    {w 2.2 l 0.35 nf 2}
     inv3n    {w 1.68 l 0.15 nf 4}
     inv3p    {w 4.4 l 0.15 nf 4}
     inv4n    {w 3.36 l 0.15 nf 8}

@@ -64,7 +64,7 @@ proc junction_rows {} {
     for {set k 0} {$k < 4} {incr k} {
         set reverse [expr {0.05 * $k}]
         set values {}
-        foreach scale {1e-15 4e-17 2e-16 7e-16 1e-16 1.4e-16} {
+        foreach scale {1e-15 4e-17 2e-16 0 7e-16 1e-16 1.4e-16 0 9e-16 5e-17 1.5e-16 -1e-17 6e-16 9e-17 1.5e-16 0} {
             lappend values [format %.6g [expr {$scale * (1 - $reverse)}]]
         }
         lappend rows [join $values]
@@ -74,7 +74,7 @@ proc junction_rows {} {
 
 proc junction {name body {corner tt} {process tt} {temp 27} {end 1}} {
     set lines [list "corner $corner" "process $process" "temp $temp" "reverse 0 0.15 0.05"]
-    lappend lines "columns nfet_area nfet_perimeter nfet_width pfet_area pfet_perimeter pfet_width"
+    lappend lines "columns nfet_area nfet_perimeter nfet_width nfet_rest pfet_area pfet_perimeter pfet_width pfet_rest nlvt_area nlvt_perimeter nlvt_width nlvt_rest plvt_area plvt_perimeter plvt_width plvt_rest"
     emit $name junction [concat $lines $body] $end
 }
 

@@ -9,7 +9,7 @@ GILDS sizes a progressive-mixing injection-locked frequency divider (PMILFD) and
 | `make` | sweeps the device tables, sizes the default design `designs/pmilfd4.tcl` into `designs/pmilfd4.sized.tcl` and builds every netlist, bench and layout |
 | `make test` | the unit tests, the build, `signoff run signoff/pmilfd4.toml`, the check of the sizing's predictions against it (`gilds compare`), the rest-point check (`gilds restcheck`) and the project's own checks, ending with a line `N passed, N failed` |
 
-`bin/gilds tables`, `size`, `netlist`, `benches` and `layout` run the steps one at a time. `bin/gilds predict` prints the predicted figures of the sized core and the shifter's duty cycle at every corner, `bin/gilds duty` runs the shifter bench on the schematic at tt against the limits of the shifter's rows, and `bin/gilds compare` holds them to the figures of the last sign-off run. `bin/gilds restcheck` compares the operating point of the extracted core (`build/extracted/pmilfd4_core.spice`, written by `signoff extract signoff/pmilfd4.toml pmilfd4_core`) with the schematic's, net by net, and `bin/gilds cost RUNS NETLIST ...` measures the tuning bench's cost a simulated ns and the resistor count of each net of the netlists given. Built files go to `build/`, which is never committed.
+`bin/gilds tables`, `size`, `netlist`, `benches` and `layout` run the steps one at a time. `bin/gilds predict` prints the predicted figures of the sized core and the shifter's duty cycle at every corner, and `bin/gilds compare` holds them to the figures of the last sign-off run. `bin/gilds restcheck` compares the operating point of the extracted core (`build/extracted/pmilfd4_core.spice`, written by `signoff extract signoff/pmilfd4.toml pmilfd4_core`) with the schematic's, net by net, and `bin/gilds cost RUNS NETLIST ...` measures the tuning bench's cost a simulated ns and the resistor count of each net of the netlists given. Built files go to `build/`, which is never committed.
 
 The gm/ID tables are built into `build/tables/sky130/CORNER/` by `make` and are not committed. They hold about 19 MB a corner and take about three CPU-minutes to sweep at all five corners, and a build from the kit is the only source that can't go stale against the kit or the lengths that the design file lists. The sized dict `designs/pmilfd4.sized.tcl` is small and is committed as a generated file, so that the sizes can be read without a build. The unit tests check that the build writes it unchanged.
 
