@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the plan named eleven failing cases, a second review of the plan added two more, the review of the revised lock measurement added six (14 to 19), and the review of the extracted core added one (20). The rows keep the numbers of the shared review. The table-based sizing added a row of the project's own (P1). Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
+The review of the plan named eleven failing cases, a second review of the plan added two more, the review of the revised lock measurement added six (14 to 19), the review of the extracted core added one (20), and the review of the budget and the shifter added four (21 to 24). The rows keep the numbers of the shared review. The table-based sizing added a row of the project's own (P1). Each row gives the case, its severity, what the design does about it and the test or sign-off item that covers it. A case whose part is not built yet names the pending row that stands for it in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,26 @@ The review of the plan named eleven failing cases, a second review of the plan a
      - high
      - The core current returns over a ground bus, a ground bar and a metal 3 trunk, and comes from a metal 3 supply bar and a column beside each load; every tap ring is tied once and carries no supply current, and the DC current of vlg no longer flows where the load gates take their voltage (``doc/layout.md``). The supply wiring sits within 0.4 mV of VDD and 0.9 mV of VSS on the earlier sizes and within 1.4 mV and 1.1 mV on the re-sized core. The nets still move by up to 21 mV (23 mV re-sized) through the drain and source resistance that extraction gives each device, so the rest-point check stays open in ``signoff/pending``. The VSS net now extracts with 1,273 resistors and the tuning deck costs 12 % less a simulated ns, not the half that was the target, because most of the remaining loops of VSS come from the p-well's body links and the contacts of the tap rings (``doc/budget.md``).
      - step ``restcheck`` in ``make test`` (tests ``restcheck-*``), open as ``gilds:restcheck``; ``gilds cost`` (tests ``cost-*``)
+   * - 21
+     - The budget's target column sums to 97 to 120 CPU-minutes against the 100 of two cores once rf2 is costed like rf4, shifter_nmos re-runs the duty bench and ilfd4_direct runs the rf4 bench, and every figure was a cost of the core while the benches were to move to the top cell.
+     - high
+     - The core's benches stay on the extracted core and load stage 4 with two copies of the shifter's receiver on a supply of their own (VDDO), as the top cell will. The shifter has its own bench on the extracted shifter alone, and the fault ``shifter_nmos`` re-runs only that bench. ``doc/budget.md`` gives the cost of the shifter bench and of the extracted shifter a simulated ns. The top cell, the duty bench, the Monte Carlo rows and ilfd4_direct are not built, and their cost is measured when they are.
+     - ``doc/budget.md``; CI wall time on two cores; the top cell and its benches in the next issue
+   * - 22
+     - A Monte Carlo sample passed lock_mc when it locked at 3.96, 4.00 and 4.04 GHz at one VTUNE, which any range of 2 % shows, so a sample whose mismatch left a 5 % range passed although rf4_lock_range asks 8 %.
+     - medium
+     - The duty bench, which will test 3.84, 4.00 and 4.16 GHz at one VTUNE, is not built yet.
+     - ``pmilfd4:spec:lock_mc`` in ``signoff/pending``
+   * - 23
+     - A step on VDD alone moves the shifter's input common mode from 1.3 V to 1.7 V against a fixed VDDO, past the input range of an NMOS pair with PMOS loads near 1.6 V.
+     - medium
+     - The shifter's receiver is AC coupled and self-biased, so the common mode sets no term of its duty cycle, and its bench runs both ends of the common-mode range at every corner. The amplifier that was weighed against it is predicted within 12 mV of leaving saturation at 1.7 V at ss_cold (``doc/shifter.md``). The vstep bench steps VDD alone, and the receivers that load stage 4 stay on VDDO. Counting slips on OUT needs the top cell.
+     - shifter bench at every corner; rows ``shifter_duty_outp`` and ``shifter_duty_outn``; vstep on the top cell in the next issue
+   * - 24
+     - A mis-sized shifter NMOS planted through the design input changes both polarities alike, so halving the input pair lowers the gain and leaves the duty cycle, and the sizing had no duty figure with which to predict the catch.
+     - medium
+     - The sizing predicts the duty cycle from the receiver's offset, the second inverter's threshold and the rise-fall delay of each stage, held against ngspice with a deliberate imbalance. The fault changes the last NMOS of the OUT path only, through the helper from which both the netlist and the layout take each path's sizes, at one finger of five, which the prediction places at 58.6 % to 67.7 % at every corner.
+     - fault ``shifter_nmos`` on row ``shifter_duty_outp``; tests ``predict-shifter-imbalance``, ``predict-shifter-fault``
    * - P1
      - Sizes derived from interpolated device tables can be off wherever the tables or their interpolation are.
      - medium

@@ -1,15 +1,5 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here draw.tcl]
-source [file join lib gilds design.tcl]
+source [file join [file dirname [file normalize [info script]]] cell.tcl]
 source [file join lib gilds shifter.tcl]
-
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
 
 set design_path [setting GILDS_DESIGN designs/pmilfd4.sized.tcl]
 set gds_path [setting GILDS_GDS build/gds/cml2cmos.gds]
@@ -22,30 +12,6 @@ proc transistor {model size} {
     set finger [format %.3f [expr {double([dict get $size w]) / $nf}]]
     return [draw::device $model w $finger l [dict get $size l] nf $nf \
         guard 0 viagate 0]
-}
-
-proc capacitor {entry} {
-    global design
-    set size [dict get $design $entry]
-    return [draw::device sky130_fd_pr__cap_mim_m3_1 w [dict get $size w] l [dict get $size l]]
-}
-
-proc resistor {model entry} {
-    global design
-    return [draw::device sky130_fd_pr__res_${model}_po_0p35 l [dict get $design $entry l] guard 0]
-}
-
-proc mid_x {rect} {
-    return [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
-}
-
-proc mid_y {rect} {
-    return [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
-}
-
-proc shapes {name layer} {
-    global dev
-    return [draw::pieces [dict get $dev($name) shapes $layer]]
 }
 
 # the inverters of each path, the path to OUT on the right (side p)
@@ -161,15 +127,6 @@ proc plan_y {} {
     set capm [lindex [shapes couple mimcap] 0]
     set at(cap_y) [expr {$at(bottom_edge) + 0.25 - [lindex $plate 1]}]
     set at(g_tap) [expr {max($at(cap_y) + [lindex $capm 3] + 1.4 + 0.25, $at(rowN))}]
-}
-
-proc snap_plan {} {
-    global at
-    foreach key [array names at] {
-        if {[string is double -strict $at($key)]} {
-            set at($key) [draw::grid $at($key)]
-        }
-    }
 }
 
 # the four inverters of one path; each output runs up its line to the gates of the next
@@ -345,38 +302,4 @@ proc build {} {
     ports
 }
 
-# a check of magic's own rules while working; its cif style spoils a later gds write
-proc check {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set total 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
-        incr total [llength $boxes]
-    }
-    return $total
-}
-
-if {[catch {
-    set design [gilds::design::read $design_path]
-    cellname create $cell
-    load $cell
-    units microns
-    build
-    select top cell
-    file mkdir [file dirname $gds_path]
-    gds write $gds_path
-
-    # save with a path renames the cell, so it comes after the gds
-    save [file join $draw::magdir $cell]
-    if {[setting GILDS_DRC 0]} {
-        puts "drc errors: [check]"
-    }
-} message]} {
-    puts stderr "cml2cmos: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
-quit -noprompt
+make_cell $cell $design_path $gds_path

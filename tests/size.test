@@ -36,4 +36,26 @@ test size-m56-saturation "M5 and M6 closer to saturation at ss_cold than the lea
     set result
 } -match glob -result {error {inject: M5 and M6 keep 1?? mV above saturation at ss_cold, under 200 mV}}
 
+# the shifter's sizing alone, on the core's targets
+proc shifter_with {args} {
+    set design $::choices
+    foreach {path value} $args {
+        dict set design {*}[split $path .] $value
+    }
+    if {[catch {gilds::shifter::size $design [dict create targets [dict get $design targets]]} message]} {
+        return [list error $message]
+    }
+    return [list sized $message]
+}
+
+test size-shifter-gain "a receiver gain that no count of units reaches fails with the best figure" -body {
+    shifter_with shifter.gain 40
+} -match glob -result {error {shifter: no receiver of up to 8 units gives a gain of 40 at every corner, 8 give *}}
+
+test size-shifter-second "the receiver takes no fewer units than the second inverter, and the last two taper up from it" -body {
+    lassign [shifter_with shifter.second 4] kind sized
+    list $kind [expr {[dict get $sized inv1n nf] >= 4}] [dict get $sized inv2n nf] \
+        [expr {[dict get $sized inv3n nf] >= 4 && [dict get $sized inv4n nf] >= [dict get $sized inv3n nf]}]
+} -result {sized 1 4 1}
+
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval gilds::size {
-    namespace export core write
+    namespace export core all write
 
     # the corner that the ring is sized at; the tuning span is then placed
     # against every corner of the limits file
@@ -215,9 +215,12 @@ proc gilds::size::core {choices} {
         }
     }
     dict set sized degen [dict create l [gilds::netlist::number [expr {floor($low / [dict get $grid res]) * [dict get $grid res]}]]]
+    return $sized
+}
 
-    # the output shifter, on the same tables
-    return [gilds::shifter::size $choices $sized]
+# the core and its output shifter, on the same tables
+proc gilds::size::all {choices} {
+    gilds::shifter::size $choices [core $choices]
 }
 
 # lowest fast-end frequency over the corners, in GHz

@@ -265,3 +265,9 @@ The cost fell by 12 % and the non-zeroes by 7 %, far from the half that was the 
 | whole run | 70 min 23 s (4,223 s) | 81 min 25 s (4,885 s) |
 
 The benches ran 22 % faster and the faults 9 % faster, more than the 12 % that the tuning deck alone gave above. Scaled as the run of commit c855304 scaled (spec at 0.378 of the time here, the rest at 1.06), this run would take about 51 minutes on the project's CI, which has not run it.
+
+## Shifter bench
+
+The shifter bench runs the extracted `cml2cmos` alone: four transient runs a corner (0.15 V and 0.85 V, common mode 1.3 V and 1.7 V) of 32 ns at a 5 ps maximum step, 10 cycles of settling, 20 observed and 2 spare, 128 simulated ns a corner. The 5 ps step resolves the edges of OUT into 20 fF, which rise in about 40 ps. The extracted shifter holds 1,121 resistors and 226 capacitors. The deck and netlist that the sign-off run of commit a1cfa90 left in `build/signoff/pmilfd4/spec/shifter/tt/` were run again with `taskset -c 0 ngspice -b run.sp`, while a sign-off run used six other cores, in 42.4 s of wall time and 22.6 s of CPU time, 0.18 CPU-s a simulated ns. The bench costs about 2 CPU-minutes at five corners, and the fault `shifter_nmos` rebuilds the project (`make all`, with the tables) and runs it again.
+
+The core's benches now load stage 4 with two receivers of the shifter on their own supply instead of one NMOS gate each, 14 kit devices in each deck against 2 before, which moved no figure of the core outside its row.

@@ -87,7 +87,7 @@ The tail-gate nodes still carry 15.9 fF (g4) to 25.2 fF (g3) of wiring capacitan
 
 # Layout of the output shifter
 
-`layout/cml2cmos.tcl` draws `cml2cmos` in Magic from the entries `couple`, `feedback` and `inv1n` to `inv4p` of `designs/pmilfd4.sized.tcl`, on the helpers of `layout/draw.tcl`. The path from INP to OUT is drawn in the right half and the path from INN to OUTB is its mirror image about the vertical axis. The finger counts, the resistor length and the capacitor size are read from the design file. Trial runs with other sizes came out clean in Magic's DRC (the fourth inverter with 5 and 8 fingers, the coupling capacitor at 3.5 um and 5 um square), and two of them also in DRC and LVS under `signoff`.
+`layout/cml2cmos.tcl` draws `cml2cmos` in Magic from the entries `couple`, `feedback` and `inv1n` to `inv4p` of `designs/pmilfd4.sized.tcl`, on the helpers of `layout/draw.tcl`. The path from INP to OUT is drawn in the right half and the path from INN to OUTB is its mirror image about the vertical axis. The finger counts, the resistor length, the capacitor size and the kind of each transistor (low threshold in the first two inverters) are read from the design file. Each path takes its transistors from `gilds::shifter::part`, so the two paths can differ, as they do under the fault `shifter_nmos`.
 
 Each path is a row of four inverters, the first next to the axis and the fourth at the outer edge. The NMOS of an inverter sits in the n-type row and its PMOS straight above it in the p-type row, drains facing each other. A vertical metal 2 line between two neighbouring inverters joins the drains of one to the gates of the next: line 0 carries g to the first inverter, lines 1 to 3 carry a1 to a3, and line 4 carries OUT to the top edge. The two pieces of the feedback resistor lie along x under the n-type row. The g piece starts under line 0, and the a1 piece is moved outwards until its a1 end sits under line 1, so the g and a1 ends face each other over less than half a micron. Their m ends are joined on metal 1 where they overlap. The left path's pieces are placed with `draw::place_across_mirrored`, because the contact array of the generated resistor is not mirror symmetric.
 
@@ -108,7 +108,7 @@ Each tap ring is tied once, on the axis. The p-tap ring of the deep n-well and t
 
 ## Pins
 
-The cell is 29.86 um by 11.985 um inside the outer edge of the substrate ring, and 30.11 um by 12.235 um (368.4 um²) with the ring's implant. Positions are measured from the axis, and the bottom edge lies at y = 0.
+The cell is 28.51 um by 12.235 um (348.8 um²) with the substrate ring's implant. Positions are measured from the axis, and the bottom edge lies at y = 0.
 
 | pin | layer | edge | centre x (um) | width (um) |
 |---|---|---|---|---|
@@ -116,23 +116,23 @@ The cell is 29.86 um by 11.985 um inside the outer edge of the substrate ring, a
 | VSS | metal 3 | bottom | 0 | 1.0 |
 | INP | metal 3 | bottom | +1.3 | 0.6 |
 | INN | metal 3 | bottom | -1.3 | 0.6 |
-| OUT | metal 2 | top | +11.38 | 0.2 |
-| OUTB | metal 2 | top | -11.38 | 0.2 |
+| OUT | metal 2 | top | +10.58 | 0.2 |
+| OUTB | metal 2 | top | -10.58 | 0.2 |
 
 INP and INN lie under the core's O4P and O4N, which leave the core's top edge on metal 2 at x = +1.3 um and -1.3 um, so the top cell needs a via at each input. OUT and OUTB follow line 4 and move with the width of the fourth inverter. The internal nets carry labels with their schematic names (gp, mp, a1p to a3p, and gn, mn, a1n to a3n).
 
 ## Extracted capacitance
 
-The cell is clean in Magic's and KLayout's DRC, and LVS matches its 66 devices and six ports. The table gives the capacitance at each net of the netlist that `signoff` extracts (`parasitics = "rc"`), summed over all the nodes of the net, in fF. The two paths agree within 0.001 fF. The figures include the fringe inside the generated devices (contacts, strips, gate straps and poly contacts), which extraction counts as wiring.
+The cell is clean in Magic's and KLayout's DRC and in LVS. The table gives the capacitance at each net of the path to OUT in the netlist that `signoff` extracts (`parasitics = "rc"`), summed over all the nodes of the net, in fF, from the sign-off run of commit a1cfa90. The path to OUTB gives the same figures to 0.01 fF. They include the fringe inside the generated devices (contacts, strips, gate straps and poly contacts), which extraction counts as wiring.
 
-| net | total | to VDDO | to VSS | largest couplings |
+| net | total | to VSS | to VDDO | largest couplings |
 |---|---|---|---|---|
-| g | 6.48 | 1.15 | 2.30 | INP 1.88, a1 0.56, g of the other path 0.55 |
-| a1 | 4.81 | 1.70 | 2.00 | g 0.56, a2 0.40, INP 0.14 |
-| a2 | 4.04 | 1.71 | 1.44 | a3 0.45, a1 0.40 |
-| a3 | 6.23 | 2.59 | 2.35 | OUT 0.73, a2 0.45 |
-| OUT | 4.42 | 2.14 | 1.53 | a3 0.73 |
-| INP | 4.24 | 0.47 | 1.64 | g 1.88, a1 0.14 |
-| m | 1.26 | 0 | 1.11 | a3 0.08 |
+| g | 6.16 | 2.05 | 1.14 | INP 1.72, a1 0.67 |
+| a1 | 4.80 | 1.94 | 1.64 | g 0.67, a2 0.43 |
+| a2 | 4.02 | 1.46 | 1.64 | a3 0.45, a1 0.43 |
+| a3 | 5.24 | 1.93 | 2.23 | OUT 0.55, a2 0.45 |
+| OUT | 3.40 | 1.22 | 1.61 | a3 0.55 |
+| INP | 3.95 | 1.58 | 0.46 | g 1.72 |
+| m | 1.11 | 0.97 | 0 | a3 0.07 |
 
-The 1.88 fF between INP and g lies in parallel with the coupling capacitor and adds to it. Of the rest of g, 0.55 fF couples to the g of the other path. The two lines 0 run 1.2 um apart on either side of the axis, and a trial with them 2.0 um apart lowered this to 0.38 fF at 0.8 um more width. The layout keeps the narrower cell.
+The 1.72 fF between INP and g lies in parallel with the coupling capacitor and adds to it. The sizing counts 5 fF of wiring on each internal node (`wiring_ff` of the shifter's choices), which lies within 1.2 fF of every net above.

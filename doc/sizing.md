@@ -4,9 +4,9 @@
 
 ## Device tables
 
-`gilds tables` sweeps `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` in ngspice at each corner of the limits file, loaded from the process section of the kit's combined `sky130.lib.spice` at the corner's temperature. Each length and finger width that the design file lists is one device of one finger, whose diffusion strips are whole, as the netlist writer draws the end strips. The grid runs over VGS and VDS from 0 V to 1.8 V in steps of 25 mV and 50 mV and, for the NMOS, over VSB from 0 V to 1.25 V in steps of 0.25 V. The PMOS table has no VSB axis, because every PMOS of the core has its source and body on VDD. The table stores the drain current, gm, gds, gmb and the gate, gate-drain, gate-source, drain-junction and source-junction capacitances per um of width, and the threshold and saturation voltages. The gate capacitances include the overlap parts (`cgso`, `cgdo`, `cgbo`), which the BSIM4 `cgg` leaves out. A third file a corner holds the sheet resistance of the two poly resistors and the resistance of their two ends, from a 10 um and a 5 um body (the difference gives the sheet, and the rest of the 10 um body's resistance the ends), and the MIM capacitance per um², from the combined library's resistor and capacitor section of that corner (hh at ss, ll at ff). At tt the high-resistance poly gives 348 ohm a square and 963 ohm of ends, the extra-high-resistance poly 2,582 ohm a square and -255 ohm of ends. Until the re-sizing the ends were folded into the sheet of a 10 um body, which put the 7.7 um degeneration resistor at 8.40 kOhm against the 8.62 kOhm of the kit's model, and vlg 3.2 mV low at VTUNE 1.5 V; on the 5.0 um resistor of the re-sized core that error would have been 8 %. The test `predict-resistance` holds the predicted degeneration resistance at tt to an operating point of the kit's resistor within 0.5 %, and `predict-rest` holds the predicted rest point to the headroom bench on the schematic within 1 mV and 1 uA at both ends of VTUNE.
+`gilds tables` sweeps `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, and for the shifter's first two inverters `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`, in ngspice at each corner of the limits file, loaded from the process section of the kit's combined `sky130.lib.spice` at the corner's temperature. Each length and finger width that the design file lists is one device of one finger, whose diffusion strips are whole, as the netlist writer draws the end strips. The grid runs over VGS and VDS from 0 V to 1.8 V in steps of 25 mV and 50 mV and, for the NMOS, over VSB from 0 V to 1.25 V in steps of 0.25 V. The PMOS tables and the low-threshold NMOS table have no VSB axis, because each of those transistors has its source on its body. The table stores the drain current, gm, gds, gmb and the gate, gate-drain, gate-source, drain-junction and source-junction capacitances per um of width, and the threshold and saturation voltages. The gate capacitances include the overlap parts (`cgso`, `cgdo`, `cgbo`), which the BSIM4 `cgg` leaves out. A third file a corner holds the sheet resistance of the two poly resistors and the resistance of their two ends, from a 10 um and a 5 um body (the difference gives the sheet, and the rest of the 10 um body's resistance the ends), and the MIM capacitance per um², from the combined library's resistor and capacitor section of that corner (hh at ss, ll at ff). At tt the high-resistance poly gives 348 ohm a square and 963 ohm of ends, the extra-high-resistance poly 2,582 ohm a square and -255 ohm of ends. Until the re-sizing the ends were folded into the sheet of a 10 um body, which put the 7.7 um degeneration resistor at 8.40 kOhm against the 8.62 kOhm of the kit's model, and vlg 3.2 mV low at VTUNE 1.5 V; on the 5.0 um resistor of the re-sized core that error would have been 8 %. The test `predict-resistance` holds the predicted degeneration resistance at tt to an operating point of the kit's resistor within 0.5 %, and `predict-rest` holds the predicted rest point to the headroom bench on the schematic within 1 mV and 1 uA at both ends of VTUNE.
 
-A fourth file a corner holds the drain and source junctions. BSIM4 in the kit's models (`permod = 1`) counts a junction as its area, its perimeter without the gate edge, and the gate edge, each at its own capacitance per unit. `gilds tables` sweeps the reverse bias from 0 V to 2.0 V in steps of 50 mV on four probe devices of each kind: a base of one finger and three that add 1 um² of area, 1 um of perimeter or 1 um of width to it. The differences give the capacitance per um² of area, per um of perimeter (`pd` as the netlist gives it) and per um of width, the last being the gate edge less the perimeter that it replaces. A fifth device of another length and shape must then be met by that sum within 0.5 %, and a device of no diffusion must come to nothing within 0.5 % of the base, or the table run fails. At tt and 0 V the NMOS gives 1.35 fF/um², 0.037 fF/um and 0.20 fF/um. The prediction sums every finger's `ad`, `pd` and width, as the netlist writer gives them (`gilds::netlist::fingers`), at the node's reverse bias, for the drain and source nodes of the ring, of the tail nodes and of sa and sb. The tests `tables-junction-*` hold the sum for the device table's own whole strip to its drain capacitance within 1 %, and the sum for an inner finger (half a strip) to an ngspice operating point at ss_cold and ff_hot within 1 %.
+A fourth file a corner holds the drain and source junctions. BSIM4 in the kit's models (`permod = 1`) counts a junction as its area, its perimeter without the gate edge, and the gate edge, each at its own capacitance per unit. `gilds tables` sweeps the reverse bias from 0 V to 2.0 V in steps of 50 mV on four probe devices of each kind: a base of one finger and three that add 1 um² of area, 1 um of perimeter or 1 um of width to it. The differences give the capacitance per um² of area, per um of perimeter (`pd` as the netlist gives it) and per um of width, the last being the gate edge less the perimeter that it replaces. The rest of the base device is kept as a fourth term for each device. It is nothing for the standard transistors and for the low-threshold PMOS, and about 1 % of a 1 um device for the low-threshold NMOS (-7.7 aF at tt and 0 V), whose model gives each device a fixed part. A fifth device of another length and shape must then be met by the sum of the four terms within 0.5 %, or the table run fails. The probes of the low-threshold PMOS take its shortest gate, 0.35 um. At tt and 0 V the NMOS gives 1.35 fF/um², 0.037 fF/um and 0.20 fF/um. The prediction sums every finger's `ad`, `pd` and width, as the netlist writer gives them (`gilds::netlist::fingers`), at the node's reverse bias, for the drain and source nodes of the ring, of the tail nodes and of sa and sb. The tests `tables-junction-*` hold the sum for the device table's own whole strip to its drain capacitance within 1 %, and the sum for an inner finger (half a strip) to an ngspice operating point at ss_cold and ff_hot within 1 %.
 
 Values between grid points are Lagrange interpolated on four points in VGS, VDS and VSB. At tt and VTUNE 0.3 V the predicted operating point of the core met that of the headroom bench on the schematic (`signoff sim signoff/pmilfd4.toml headroom --corner tt --schematic`) within 0.1 mV on sa, t1 and vlg and within 0.1 uA on the core current. At VTUNE 1.5 V the prediction put vlg 3.2 mV low and the current 0.7 uA high, because the degeneration resistance is scaled from a 10 um body with its ends, which makes the 7.7 um resistor 8.40 kOhm against the 8.62 kOhm of an operating point of the kit's model. The test `tables-*` holds ID, gm, gds and the gate capacitance to an ngspice operating point off the grid, at tt and ss_cold, within 2 %. All sixteen came within 0.04 % once the drain current was interpolated through its logarithm. Interpolated directly, the NMOS current at ss_cold (VGS 0.83 V, near threshold) was 1.1 % low. A save of the device parameters must follow each `reset` in the sweep deck, because ngspice drops it otherwise and repeats one point down the whole sweep.
 
@@ -28,7 +28,7 @@ A ring of four single-pole stages oscillates where each stage turns the phase by
 2. M5 and M6 each carry two stages and mirror the IBIAS diode at its length and finger width, so their fingers are 2 I / IBIAS times the diode's two, rounded.
 3. The tail devices M1 to M4 and the pair take the width that gives their chosen gm/ID at their bias from the previous pass (Systematic Design of Analog CMOS Circuits, the chapter on basic sizing with lookup tables). The pair carries I / 2 a side with VDS = VGS at rest and VSB at the tail node.
 4. The load must give R with the pair, and its saturation current at the same VSG must exceed the stage current by the chosen headroom (1.33). At a fixed headroom the load conductance peaks at a low VSG, and the branch above the peak is taken, which keeps the most overdrive. The width is rounded to whole fingers of the chosen finger width (2.0 um).
-5. C is the next pair's gate capacitance with its gate-drain part Miller-doubled, the own pair's gate-drain part doubled, the drain junctions of the pair and the load (each finger's area, perimeter and gate edge at the node's reverse bias, from the junction table), the load's gate-drain part, the dummy gate and the wiring.
+5. C is the next pair's gate capacitance with its gate-drain part Miller-doubled, the own pair's gate-drain part doubled, the drain junctions of the pair and the load (each finger's area, perimeter and gate edge at the node's reverse bias, from the junction table), the load's gate-drain part, the dummy gate and the wiring. Stage 4 drives the shifter's receivers in the benches, whose input capacitance the prediction of the shifter puts at -0.9 fF to 19 fF over the corners (`doc/shifter.md`), and the ring's prediction counts the dummy gate there as well.
 
 Until the re-sizing, `gilds::predict::drain_share` counted only the area of the drain strips and halved the inner strips of a row a second time, although the netlist writer's per-finger area is already half a strip. On the earlier sizes at tt and VTUNE 0.9 V the pair's drains then counted 1.54 fF against the 3.65 fF that the netlist's fingers give (area, perimeter and the gate edge of each finger, which does not halve), and C was 47.2 fF against 49.3 fF. The test `predict-junction` sums the junctions of o1p from the `ad`, `pd` and `w` of every instance of the generated netlist whose drain is o1p and the junction table's values, and holds the part of C that the prediction gives them to that sum within 1 %. On the code before the mend it fails.
 
