@@ -77,7 +77,7 @@ With standard transistors in every stage the duty cycle of OUT at ss_cold and 0.
 
 ## Load on the ring
 
-The receiver's input admittance at 1.0 GHz, as the prediction gives it, is a capacitance of -0.9 fF at ss_cold, -0.2 fF at ss_hot, 7.1 fF at tt and 13 fF to 19 fF at ff, with a conductance. The capacitance turns negative where the receiver's output lags its gate by nearly 90 degrees, because the current that the feedback resistor then returns to the gate leads the drive. The benches load stage 4 of the core with two receivers on a supply of their own, as the top cell will. Stages 1 to 3 still carry the single-NMOS dummy loads. With copies of the receiver on those stages as well, `gilds size` found no fixed share that keeps the loads above the stage current at the slow end of VTUNE, so the copies wait for a wider tuning range of the core.
+The receiver's input admittance at 1.0 GHz, as the prediction gives it, is a capacitance of -0.9 fF at ss_cold, -0.2 fF at ss_hot, 7.1 fF at tt and 13 fF to 19 fF at ff, with a conductance. The capacitance turns negative where the receiver's output lags its gate by nearly 90 degrees, because the current that the feedback resistor then returns to the gate leads the drive. The benches load stage 4 of the core with two receivers on a supply of their own, as the top cell will. Stages 1 to 3 still carry the single-NMOS dummy loads. With copies of the receiver on those stages as well, the node of every stage grows at tt and ff and the stage current with it, and `gilds size` found no fixed share that keeps the loads above the stage current at the slow end of VTUNE. With the load finger of 2.0 um the ring was predicted dead at the slow end at every corner even with the shortest fixed share (0.5 um). With a load finger of 2.5 um the fixed share of 0.65 um brought the slow end to 0.792 GHz, but the loads kept only 0.96 of the stage current at one corner, under the 1.05 chosen. The copies therefore wait for a wider tuning range of the core.
 
 ## Testbench
 
