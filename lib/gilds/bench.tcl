@@ -44,9 +44,17 @@ namespace eval gilds::bench {
 proc gilds::bench::dut {design {inputs "0 0 0 0"}} {
     set lines [list "xdut VDD 0 VTUNE IBIAS $inputs O4P O4N pmilfd4_core"]
     lappend lines "* stage 4 drives the shifter's receivers, on a supply of their own as in the top cell"
-    lappend lines {vload VDDO 0 {vdd}}
-    lappend lines [gilds::netlist::receiver $design O4P 4p dg4p dm4p dq4p VDDO 0]
-    lappend lines [gilds::netlist::receiver $design O4N 4n dg4n dm4n dq4n VDDO 0]
+    lappend lines [stage4 $design]
+    return [join $lines \n]
+}
+
+# the load of O4P and O4N, each net and instance name after a prefix
+proc gilds::bench::stage4 {design {prefix ""}} {
+    set lines [list "v${prefix}load ${prefix}VDDO 0 {vdd}"]
+    foreach {port side} {O4P p O4N n} {
+        set k ${prefix}4$side
+        lappend lines [gilds::netlist::receiver $design ${prefix}$port $k ${prefix}dg4$side ${prefix}dm4$side ${prefix}dq4$side ${prefix}VDDO 0]
+    }
     return [join $lines \n]
 }
 

@@ -89,18 +89,9 @@ proc gilds::restcheck::diffusion {text} {
     return [dict keys $nodes]
 }
 
-# the load of O4P and O4N on one side (s or e), taken from the benches
+# the load of O4P and O4N on one side (s or e), as the benches put it
 proc gilds::restcheck::loads {design side} {
-    set lines {}
-    foreach line [split [gilds::bench::dut $design] \n] {
-        if {[regexp {^x(load\S+) 0 (O4[PN]) 0 0 (.*)$} $line -> name port rest]} {
-            lappend lines "x${side}_$name 0 ${side}_[string tolower $port] 0 0 $rest"
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "the benches put no load on O4P and O4N"
-    }
-    return [join $lines \n]
+    gilds::bench::stage4 $design ${side}_
 }
 
 # the deck for one corner: each core with supplies of its own and an op at

@@ -22,7 +22,7 @@
 | feedback resistor | the choice, each of two pieces | 5 um |
 | third and fourth inverters | equal steps from the second inverter's gate to 20 fF and 5 fF of wiring, in whole units | 3 and 5 units |
 
-The low threshold keeps the receiver and the second inverter well on at ss_cold. A standard unit carries 2.1 uA at its threshold at ss_cold against 12.8 uA at tt, a low-threshold unit 14.5 uA against 29 uA (ngspice operating points outside CI). With standard transistors the gain of each inverter at 1.0 GHz falls near 2 at ss_cold, the second inverter no longer swings rail to rail at a 0.15 V input, and the curvature of its NMOS, stronger than its PMOS's there, pulls its mean output down. The section on earlier attempts gives the figures.
+The low threshold keeps the receiver and the second inverter well on at ss_cold. A standard unit carries 2.1 uA at its threshold at ss_cold against 12.8 uA at tt, a low-threshold unit 14.5 uA against 29 uA (ngspice DC sweeps outside CI). With standard transistors the gain of each inverter at 1.0 GHz falls near 2 at ss_cold, the second inverter no longer swings rail to rail at a 0.15 V input, and the curvature of its NMOS, stronger than its PMOS's there, pulls its mean output down. The section on earlier attempts gives the figures.
 
 ## Duty-cycle prediction
 
