@@ -337,6 +337,27 @@ Worst corner of each row in the re-sizing run, against the CI run of commit e5cf
 
 Every row that passed before passes, and the tuning margins are 10 % or more at the worst corner. The core current is 0.533 mA at most, under 1 mA. The cell is 33.5 um by 47.0 um, inside the 60 um of both stretch rows. DRC, LVS and extraction are clean. The faults pmos_load_double, held_kick, m56_quarter and tail_wire_open_lvs were caught as before. tail_wire_open_lock still locks over 18.2 % (ss_hot) to 39.9 % and stays open in `signoff/pending`. The margin of state_spread fell. A likely cause, not traced by a probe, is the slow end of ff_cold, which moved from 0.50 GHz to 0.47 GHz, where the kicked runs are further from settled when they are read.
 
+## Rows with the shifter's receivers on stage 4
+
+The benches load stage 4 with two receivers of the shifter on a supply of their own in place of one NMOS gate each (`doc/shifter.md`). On the same sizes, the sign-off run of commit 1d288da gave at the worst corner of each row, against the re-sizing run:
+
+| row | limit | worst now | margin | re-sizing run |
+|---|---|---|---|---|
+| tuning_low | at most 1 GHz | 0.889 GHz (ss_cold) | 11.1 % | 0.873 GHz |
+| tuning_high | at least 1 GHz | 1.268 GHz (ss_hot) | 26.8 % | 1.258 GHz |
+| core_current | at most 2.5 mA | 0.533 mA (ff_hot) | 1.97 mA | 0.533 mA |
+| rf4_lock_range | at least 8 % | 22.6 % (ss_hot) | 14.6 points | 22.9 % |
+| rf4_centre | within 25 % | -7.4 % (ss_hot) | 17.6 points | -15.4 % |
+| rf2_lock_range | at least 20 % | 69.8 % (every corner, at the bracket) | 49.8 points | 69.8 % |
+| rf2_centre | within 25 % | -0.06 % | 24.9 points | -0.06 % |
+| vdd_step | no slip | 0 slips | | 0 slips |
+| startup | at most 15 ns | 4.8 ns (ff_hot) | 10.2 ns | 4.0 ns |
+| m56_saturation | at least 50 mV | 167 mV (ss_cold) | 117 mV | 167 mV |
+| state_spread | at most 0.5 % | 0.245 % (ff_cold) | 0.255 points | 0.342 % |
+| state_offset | at most 10 mV | 1.50 mV (ss_cold) | 8.5 mV | 1.09 mV |
+
+Every row still passes. The receivers are nearly off at ss_cold and their input capacitance is slightly negative there, so stage 4 is lighter than with the NMOS gate and the slow end of ss_cold rises by 1.8 %.
+
 ## Simulator set-up
 
 The kit's ngspice start-up file (`libs.tech/ngspice/spinit`) sets `ngbehavior=hsa`, and the sign-off runs read it. The project's own runs (`gilds::sim::run`, behind the unit tests and `bin/gilds order`) now copy it into their run folder too. Without it, 200 ns runs of the extracted core at ff_cold and VTUNE 0.3 V settled at 0.679 GHz against 0.617 GHz with it, and vlg sat 2.6 mV lower at rest. The part of the models that the mode changes was not traced.
