@@ -93,7 +93,7 @@ proc runs {output} {
 # OUT stays high for 430 ps between 40 ps edges; each edge is at VDDO/2 half
 # way through, so OUT is above VDDO/2 for 20 + 430 + 20 = 470 ps of the
 # 1000 ps period at 1.0 GHz, 47.0 %; OUTB for 20 + 545 + 20 = 585 ps, 58.5 %
-test shifter-hand "pulse trains read by hand give their duty within 0.1 point" -body {
+test shifter-hand "pulse trains of a known high time give their duty within 0.1 point" -body {
     set result [shifter [standin edge 40 outp1 430 outp2 430 outp3 430 outp4 430 \
         outn1 545 outn2 545 outn3 545 outn4 545]]
     list [near [dict get $result outp_pct] [expr {470 / $period_ps * 100}]] \
