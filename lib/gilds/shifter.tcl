@@ -1,14 +1,13 @@
 namespace eval gilds::shifter {
-    namespace export size duty load input
+    namespace export size duty weigh part
 
     # the corner at which the threshold is set to half the supply
     variable corner tt
 
     # phase points of a cycle in the mean current of the first inverter,
-    # voltage steps in the delay integrals, time steps of a period in the
-    # stage waveforms and the periods run to settle them
+    # time steps of a period in the stage waveforms and the periods run to
+    # settle them
     variable phases 16
-    variable steps 8
     variable samples 200
     variable periods 3
 
@@ -130,53 +129,6 @@ proc gilds::shifter::receiver {corner design freq {load ""}} {
         conductance [lindex $y 0] current [dict get $stage current]
 }
 
-# the load of one receiver on a ring output at frequency f, in farad
-proc gilds::shifter::load {corner design freq} {
-    dict get [receiver $corner $design $freq] capacitance
-}
-
-# the receiver as a ring output sees it at the output frequency, kept for
-# each corner and size, since the ring's predictions ask for it often
-proc gilds::shifter::input {corner design} {
-    variable inputs
-    set key [list $corner [dict get $design targets fout_ghz] [dict get $design shifter wiring_ff]]
-    foreach entry {couple feedback inv1n inv1p inv2n inv2p} {
-        lappend key [dict get $design $entry]
-    }
-    if {![info exists inputs] || ![dict exists $inputs $key]} {
-        dict set inputs $key [receiver $corner $design [frequency $design]]
-    }
-    dict get $inputs $key
-}
-
-# time for stage k's output to move from one rail to a level, with its
-# gate driven to high (NMOS) or low (PMOS), by steps of the current
-proc gilds::shifter::edge {corner design k load rising level high low} {
-    variable steps
-    set vdd [supply $corner]
-    lassign [pair $k] n p
-    set time 0.0
-    if {$rising} {
-        set span $level
-    } else {
-        set span [expr {$vdd - $level}]
-    }
-    set dv [expr {$span / $steps}]
-    for {set j 0} {$j < $steps} {incr j} {
-        set v [expr {($j + 0.5) * $dv}]
-        if {$rising} {
-            set i [gilds::predict::current $corner $design $p [expr {$vdd - $low}] [expr {$vdd - $v}]]
-        } else {
-            set i [gilds::predict::current $corner $design $n $high [expr {$vdd - $v}]]
-        }
-        if {$i <= 0} {
-            return 1e-6
-        }
-        set time [expr {$time + $load * $dv / $i}]
-    }
-    return $time
-}
-
 # the output of stage k over one period for an input given as samples of
 # it, from the node's charge: the load and the gate-drain capacitance take
 # the difference of the two drain currents; each step is implicit in the
@@ -284,11 +236,11 @@ proc gilds::shifter::duty {corner design amp} {
         dict set result switching 0
         return $result
     }
+
     # the waveform that drives the second inverter, and each later stage's
     # output from its input over the period, to the output at half the
     # supply
     set pi [expr {acos(-1)}]
-    set high [expr {0.5 + asin($ratio) / $pi}]
     dict set result threshold_pct [expr {-100 * (asin($ratio) - asin($offset)) / $pi}]
     dict set result switching 1
     variable samples
@@ -304,23 +256,8 @@ proc gilds::shifter::duty {corner design amp} {
     set final [share $wave [expr {$vdd / 2.0}]]
     dict set result levels_v $levels
     dict set result delay_pct [expr {100 * $final - 50 - [dict get $result offset_pct] - [dict get $result threshold_pct]}]
-    set high $final
-    dict set result duty_pct [expr {100 * $high}]
+    dict set result duty_pct [expr {100 * $final}]
     return $result
-}
-
-# the worst duty of a path over the corners of the input table, its
-# distance from 50 % kept with its sign
-proc gilds::shifter::worst {corner design} {
-    set table [dict get $design shifter]
-    set worst ""
-    foreach amp [list [dict get $table amp_min] [dict get $table amp_max]] {
-        set duty [dict get [duty $corner $design $amp] duty_pct]
-        if {$worst eq "" || abs($duty - 50) > abs($worst - 50)} {
-            set worst $duty
-        }
-    }
-    return $worst
 }
 
 # an entry of nf fingers of width wf and length l
