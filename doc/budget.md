@@ -271,3 +271,16 @@ The benches ran 22 % faster and the faults 9 % faster, more than the 12 % that t
 The shifter bench runs the extracted `cml2cmos` alone: four transient runs a corner (0.15 V and 0.85 V, common mode 1.3 V and 1.7 V) of 32 ns at a 5 ps maximum step, 10 cycles of settling, 20 observed and 2 spare, 128 simulated ns a corner. The 5 ps step resolves the edges of OUT into 20 fF, which rise in about 40 ps. The extracted shifter holds 1,121 resistors and 226 capacitors. The deck and netlist that the sign-off run of commit a1cfa90 left in `build/signoff/pmilfd4/spec/shifter/tt/` were run again with `taskset -c 0 ngspice -b run.sp`, while a sign-off run used six other cores, in 42.4 s of wall time and 22.6 s of CPU time, 0.18 CPU-s a simulated ns. The bench costs about 2 CPU-minutes at five corners, and the fault `shifter_nmos` rebuilds the project (`make all`, with the tables) and runs it again.
 
 The core's benches now load stage 4 with two receivers of the shifter on their own supply instead of one NMOS gate each, 14 kit devices in each deck against 2 before, which moved no figure of the core outside its row.
+
+## Two-core run on commit a4742d9, with the shifter
+
+`.ci/run` on a fresh clone of commit a4742d9 (the shifter with its bench and fault, and the receivers as the stage-4 load of the core's benches) with an empty HOME under `taskset -c 0,1`, 2026-12-25, with the other six cores idle: 260 passed, 0 failed, SIGNOFF OPEN, in 39 min 20 s of wall time.
+
+| part | wall time |
+|---|---|
+| lock, DRC, LVS, extraction of both cells | about 10 s |
+| spec (the core's benches and the shifter bench at five corners) | 968 s |
+| faults (six entries, `shifter_nmos` among them) | 504 s |
+| everything else: unit tests, the build with tables of four transistor kinds, the table, sizing and prediction tests, `gilds compare`, extraction and the rest-point check | about 14 min |
+
+The spec part took 968 s here against the 2,383 s of the two-core run of commit 7f815d3 on the same core benches, so this machine ran the same kind of work more than twice as fast as on 2026-12-25 before. The figure stands for this run only, and the hour is not shown to hold on a slower machine by it.
