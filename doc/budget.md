@@ -283,4 +283,4 @@ The core's benches now load stage 4 with two receivers of the shifter on their o
 | faults (six entries, `shifter_nmos` among them) | 504 s |
 | everything else: unit tests, the build with tables of four transistor kinds, the table, sizing and prediction tests, `gilds compare`, extraction and the rest-point check | about 14 min |
 
-The spec part took 968 s here against the 2,383 s of the two-core run of commit 7f815d3 on the same core benches, so this machine ran the same kind of work more than twice as fast as on 2026-12-25 before. The figure stands for this run only, and the hour is not shown to hold on a slower machine by it.
+The spec part took 968 s here against the 2,383 s of the two-core run of commit 7f815d3 on the same core benches, so the machine ran the same kind of work more than twice as fast as in that run. The figure stands for this run only and does not show that the hour holds on a slower machine.
