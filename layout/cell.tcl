@@ -43,6 +43,23 @@ proc snap_plan {} {
     }
 }
 
+# the deep n-well of the NMOS with its rings: a p-tap ring round the NMOS
+# inside it, the n-well frame and the n-tap ring on its edge
+proc isolation {} {
+    global at
+    set x [expr {$at(core) + 0.41}]
+    draw::tap_ring psd -$x [expr {$at(core_bottom) - 0.41}] $x [expr {$at(core_top) + 0.41}]
+    set e $at(dnwell)
+    set top $at(dn_top)
+    set low $at(dn_bottom)
+    draw::rect dnwell -$e $low $e $top
+    draw::rect nwell [expr {-$e - 0.4}] [expr {$low - 0.4}] [expr {$e + 0.4}] [expr {$low + 1.03}]
+    draw::rect nwell [expr {-$e - 0.4}] [expr {$top - 1.03}] [expr {$e + 0.4}] [expr {$top + 0.4}]
+    draw::rect nwell [expr {-$e - 0.4}] [expr {$low - 0.4}] [expr {-$e + 1.03}] [expr {$top + 0.4}]
+    draw::rect nwell [expr {$e - 1.03}] [expr {$low - 0.4}] [expr {$e + 0.4}] [expr {$top + 0.4}]
+    draw::tap_ring nsd [expr {-$e - 0.155}] [expr {$low - 0.155}] [expr {$e + 0.155}] [expr {$top + 0.155}]
+}
+
 # a check of magic's own rules while working; its cif style spoils a later gds write
 proc check {} {
     select top cell

@@ -201,20 +201,11 @@ proc couple {} {
 proc wells {} {
     global at
     draw::centred {
-        set x [expr {$at(core) + 0.41}]
-        draw::tap_ring psd -$x [expr {$at(core_bottom) - 0.41}] $x [expr {$at(core_top) + 0.41}]
-        set e $at(dnwell)
-        set top $at(dn_top)
-        set low $at(dn_bottom)
-        draw::rect dnwell -$e $low $e $top
-        draw::rect nwell [expr {-$e - 0.4}] [expr {$low - 0.4}] [expr {$e + 0.4}] [expr {$low + 1.03}]
-        draw::rect nwell [expr {-$e - 0.4}] [expr {$top - 1.03}] [expr {$e + 0.4}] [expr {$top + 0.4}]
-        draw::rect nwell [expr {-$e - 0.4}] [expr {$low - 0.4}] [expr {-$e + 1.03}] [expr {$top + 0.4}]
-        draw::rect nwell [expr {$e - 1.03}] [expr {$low - 0.4}] [expr {$e + 0.4}] [expr {$top + 0.4}]
-        draw::tap_ring nsd [expr {-$e - 0.155}] [expr {$low - 0.155}] [expr {$e + 0.155}] [expr {$top + 0.155}]
+        isolation
 
         # p-type row in an n-well joined to the ring's
-        draw::rect nwell [expr {-$e - 0.4}] $top [expr {$e + 0.4}] $at(nwell_top)
+        set e $at(dnwell)
+        draw::rect nwell [expr {-$e - 0.4}] $at(dn_top) [expr {$e + 0.4}] $at(nwell_top)
         draw::tap_ring psd -$at(edge) $at(bottom_edge) $at(edge) $at(top_edge)
     }
 }

@@ -619,24 +619,14 @@ proc bus {} {
 proc wells {} {
     global at
     draw::centred {
-        set x [expr {$at(core) + 0.41}]
-        draw::tap_ring psd -$x [expr {$at(core_bottom) - 0.41}] $x [expr {$at(core_top) + 0.41}]
-        set e $at(dnwell)
-        set top $at(dn_top)
-        set low $at(dn_bottom)
-        draw::rect dnwell -$e $low $e $top
-        draw::rect nwell [expr {-$e - 0.4}] [expr {$low - 0.4}] [expr {$e + 0.4}] [expr {$low + 1.03}]
-        draw::rect nwell [expr {-$e - 0.4}] [expr {$top - 1.03}] [expr {$e + 0.4}] [expr {$top + 0.4}]
-        draw::rect nwell [expr {-$e - 0.4}] [expr {$low - 0.4}] [expr {-$e + 1.03}] [expr {$top + 0.4}]
-        draw::rect nwell [expr {$e - 1.03}] [expr {$low - 0.4}] [expr {$e + 0.4}] [expr {$top + 0.4}]
-        draw::tap_ring nsd [expr {-$e - 0.155}] [expr {$low - 0.155}] [expr {$e + 0.155}] [expr {$top + 0.155}]
+        isolation
 
         set band {}
         foreach name {replica pdiode psource} {
             lappend band [dict get $::pins($name) foot]
         }
         lassign [draw::bounds $band] a b c d
-        draw::rect nwell [expr {$a - 0.3}] [expr {$b - 0.2}] [expr {$c + 0.3}] $low
+        draw::rect nwell [expr {$a - 0.3}] [expr {$b - 0.2}] [expr {$c + 0.3}] $at(dn_bottom)
     }
 }
 
