@@ -1,8 +1,8 @@
 namespace eval gilds::netlist {
     namespace export core shifter
 
-    variable nfet sky130_fd_pr__nfet_01v8
-    variable pfet sky130_fd_pr__pfet_01v8
+    variable nfet [dict get $gilds::design::models nfet]
+    variable pfet [dict get $gilds::design::models pfet]
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable rhigh sky130_fd_pr__res_high_po_0p35
     variable rxhigh sky130_fd_pr__res_xhigh_po_0p35

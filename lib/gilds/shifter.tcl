@@ -90,7 +90,6 @@ proc gilds::shifter::small {corner design k vin vout} {
 # the wiring and, for the last stage, the corner's load
 proc gilds::shifter::loading {corner design k} {
     variable stages
-    set vdd [supply $corner]
     set vm [threshold $corner $design {*}[pair $k]]
     set own [small $corner $design $k $vm $vm]
     set total [expr {[dict get $own cdrain] + [dict get $design shifter wiring_ff] * 1e-15}]
@@ -106,12 +105,10 @@ proc gilds::shifter::loading {corner design k} {
 # first inverter, its feedback resistor and its load, solved as two nodes
 # for a unit drive; the gate's share h, the inverter's gain g, the
 # admittance y that the driving node sees, and the static current
-proc gilds::shifter::receiver {corner design freq {load ""}} {
+proc gilds::shifter::receiver {corner design freq} {
     set vm [threshold $corner $design inv1n inv1p]
     set stage [small $corner $design 1 $vm $vm]
-    if {$load eq ""} {
-        set load [loading $corner $design 1]
-    }
+    set load [loading $corner $design 1]
     set omega [expr {2 * acos(-1) * $freq}]
     set couple [gilds::predict::capacitance $corner $design couple]
     set resistor [gilds::predict::resistance $corner $design feedback]
@@ -215,7 +212,6 @@ proc gilds::shifter::duty {corner design amp} {
     # the bias point under the signal: the feedback resistor carries no
     # mean current, so the inverter's mean current balances
     set v0 $vm1
-    set out $linear
     for {set pass 0} {$pass < 4} {incr pass} {
         set out [expr {min($linear, 0.95 * min($v0, $vdd - $v0))}]
         lassign [gilds::predict::solve {

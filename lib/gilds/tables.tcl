@@ -465,15 +465,12 @@ proc gilds::tables::convert {kind corner entry shapes folder} {
 # into build/tables
 proc gilds::tables::make {design {jobs 1}} {
     variable passive_keys
-    set shapes [geometries $design]
+    set shapes [dict filter [geometries $design] script {kind list} {expr {[llength $list] > 0}}]
     set work [file join $::gilds::root build tables work]
     file delete -force $work
     set folders {}
     dict for {corner entry} [corners] {
         foreach kind [dict keys $shapes] {
-            if {[llength [dict get $shapes $kind]] == 0} {
-                continue
-            }
             set folder [file join $work $corner $kind]
             gilds::sim::write_text [file join $folder deck.sp] \
                 [deck $kind $corner [dict get $entry process] [dict get $entry temp] [dict get $shapes $kind]]
@@ -491,9 +488,6 @@ proc gilds::tables::make {design {jobs 1}} {
 
     dict for {corner entry} [corners] {
         foreach kind [dict keys $shapes] {
-            if {[llength [dict get $shapes $kind]] == 0} {
-                continue
-            }
             gilds::sim::write_text [path $corner $kind] \
                 [convert $kind $corner $entry [dict get $shapes $kind] [file join $work $corner $kind]]
         }
