@@ -286,3 +286,4 @@ The core's benches now load stage 4 with two receivers of the shifter on their o
 The spec part took 968 s here against the 2,383 s of the two-core run of commit 7f815d3 on the same core benches, so the machine ran the same kind of work more than twice as fast as in that run. The figure stands for this run only and does not show that the hour holds on a slower machine.
 
 The same run on commit 8c2e2f7, which draws the deep n-well of both cells with one proc and leaves their GDS unchanged, ended with 260 passed and 0 failed in 40 min 9 s (spec 1,002 s, faults 518 s).
+Commit 0286280, which changes no output (review mends), ended the same way in 41 min 31 s (spec 1,009 s, faults 517 s).
