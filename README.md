@@ -1,6 +1,6 @@
 # GILDS
 
-GILDS sizes a progressive-mixing injection-locked frequency divider (PMILFD) and its CML-to-CMOS output shifter on SKY130 1.8 V devices, proves the sizing in ngspice and draws the layout in Magic. The divider core `pmilfd4_core` is a four-stage differential ring with PMOS triode loads whose gates follow a diode-connected replica, fed by a VTUNE transconductor and a fixed share of IBIAS. The tail transistors of the four stages form a two-stage ring at twice the output frequency, and the extra tail transistors M5 and M6 take the divide-by-4 injection (RF4). The divide-by-2 injection (RF2) enters at the gates of M1 and M3. The circuit follows the paper Progressive Mixing Injection Locked Frequency Divider, section II. The output shifter `cml2cmos` turns the ring's output into CMOS levels on a supply of its own (VDDO) through an AC-coupled self-biased inverter and three inverters for each polarity (`doc/shifter.md`).
+GILDS sizes a progressive-mixing injection-locked frequency divider (PMILFD) and its CML-to-CMOS output shifter on SKY130 1.8 V devices, proves the sizing in ngspice and draws the layout in Magic. The divider core `pmilfd4_core` is a four-stage differential ring with PMOS triode loads whose gates follow a diode-connected replica, fed by a VTUNE transconductor and a fixed share of IBIAS. VTUNE must be set for each part, near the point where its ring runs free at 1.0 GHz, as the lock benches set it for each corner. Held at the typical value instead, a mismatch sample that runs slow fails to lock at 4.0 GHz. The tail transistors of the four stages form a two-stage ring at twice the output frequency, and the extra tail transistors M5 and M6 take the divide-by-4 injection (RF4). The divide-by-2 injection (RF2) enters at the gates of M1 and M3. The circuit follows the paper Progressive Mixing Injection Locked Frequency Divider, section II. The output shifter `cml2cmos` turns the ring's output into CMOS levels on a supply of its own (VDDO) through an AC-coupled self-biased inverter and three inverters for each polarity (`doc/shifter.md`).
 
 ## Use
 
